@@ -1,0 +1,33 @@
+# rein-centroid: netlists, the typical benches, tests and sign-off
+
+PYTHON ?= python3
+CONFIG := signoff/rein_centroid.toml
+TYPICAL := operating tempco psrr loop noise
+
+.PHONY: all netlists run test signoff pending clean
+
+all: netlists test
+
+# generated netlists
+netlists: cells/res_array.sp
+
+cells/res_array.sp: cells/gen_res_array.py
+	$(PYTHON) cells/gen_res_array.py $@
+
+# the typical corner, one bench after another
+run: netlists
+	@for bench in $(TYPICAL); do \
+		signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
+	done
+
+test: netlists
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	signoff run $(CONFIG)
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build

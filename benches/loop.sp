@@ -1,0 +1,49 @@
+* rein_centroid loop gain by Middlebrook injection at the amplifier output
+.include ../cells/rein_centroid.sp
+.include nominal.sp
+.csparam vref_nominal = {vref_nominal}
+.include load.sp
+
+Vsupply supply 0 {vdd}
+Rsupply supply vdd 10
+Ren vdd en 1k
+
+* The probe sits between the amplifier's own output (M_out drain and Cc, node vamp) and
+* the rest of the VREF net (core, 6 pF, next stage), so the Miller loop stays on one side.
+Xdut vdd 0 en vref vamp iptat rein_centroid_open
+Vinj vref vamp dc 0 ac 1
+Iinj 0 vref dc 0 ac 0
+Xload vref iptat 0 next_stage
+
+.nodeset v(vref)={vref_nominal} v(xdut.va)=0.7 v(xdut.vb)=0.7 v(xdut.g)={vdd-0.8}
+
+.control
+save v(vref) v(vamp) i(vinj)
+op
+let vref_op = v(vref)
+echo "vref = $&vref_op"
+
+if abs(vref_op - vref_nominal) lt 0.1*vref_nominal
+  * voltage injection
+  ac dec 40 10 100meg
+  let tv = -v(vamp)/v(vref)
+
+  * current injection
+  alter vinj acmag=0
+  alter iinj acmag=1
+  ac dec 40 10 100meg
+  let ti = -i(vinj)/(1 - i(vinj))
+
+  let loop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+  let loop_db = db(loop)
+  let loop_deg = 180*cph(loop)/pi
+  meas ac ugb_hz when loop_db=0 fall=1
+  meas ac phase_at_ugb find loop_deg when loop_db=0 fall=1
+  meas ac dc_gain_db find loop_db at=10
+  let pm_deg = 180 + phase_at_ugb
+  echo "pm_deg = $&pm_deg"
+else
+  echo "loop: vref is more than 10% from nominal, figure withheld"
+end
+.endc
+.end

@@ -1,0 +1,30 @@
+* rein_centroid output noise, 10 Hz to 100 kHz, from .noise
+.include ../cells/rein_centroid.sp
+.include nominal.sp
+.csparam vref_nominal = {vref_nominal}
+.include load.sp
+
+Vsupply supply 0 dc {vdd} ac 1
+Rsupply supply vdd 10
+Ren vdd en 1k
+
+Xdut vdd 0 en vref iptat rein_centroid
+Xload vref iptat 0 next_stage
+
+.nodeset v(vref)={vref_nominal} v(xdut.xopen.va)=0.7 v(xdut.xopen.vb)=0.7 v(xdut.xopen.g)={vdd-0.8}
+
+.control
+op
+let vref_op = v(vref)
+echo "vref = $&vref_op"
+
+if abs(vref_op - vref_nominal) lt 0.1*vref_nominal
+  noise v(vref) vsupply dec 20 10 100k 1
+  setplot noise2
+  let vn_uvrms = onoise_total*1e6
+  echo "vn_uvrms = $&vn_uvrms"
+else
+  echo "noise: vref is more than 10% from nominal, figure withheld"
+end
+.endc
+.end
