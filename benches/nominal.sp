@@ -1,2 +1,3 @@
-* recorded nominal VREF, tt at 27 C and 1.8 V; benches and the model read this line
-.param vref_nominal = 1.2400
+* Recorded nominal VREF: the operating bench at tt, 27 C and 1.8 V, on the schematic until
+* the core is drawn and extracted. Every bench reads this line.
+.param vref_nominal = 1.24222

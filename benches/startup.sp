@@ -1,0 +1,52 @@
+* rein_centroid start-up from a supply ramp
+.include ../cells/rein_centroid.sp
+.include nominal.sp
+.csparam vref_nominal = {vref_nominal}
+.include load.sp
+
+* supply ramp, with EN tied to it through a source resistance
+Vsupply supply 0 pwl(0 0 10u {vdd})
+Rsupply supply vdd 10
+Ren vdd en 10k
+
+Xdut vdd 0 en vref iptat rein_centroid
+Xload vref iptat 0 next_stage
+
+.control
+save v(vref) v(vdd) v(xdut.xopen.xstart.kick2) v(xdut.xopen.va) v(xdut.xopen.vb)
+tran 20n 160u
+
+* the node vector is also named vref, so the mean gets its own name
+wrdata vref_startup.txt v(vref)
+meas tran vref_final avg v(vref) from=150u to=160u
+echo "vref = $&vref_final"
+
+* settling, from the last sample outside 1% of the final value
+let outside = abs(v(vref) - vref_final) gt 0.01*vref_final
+let last_out = vecmax(time*outside)
+let settle_us = (last_out - 10u)*1e6
+if settle_us lt 0
+  let settle_us = 0
+end
+
+* release, the last time the kick drive was high
+let kicking = v(xdut.xopen.xstart.kick2) gt 0.5*v(vdd)
+let release = vecmax(time*kicking)
+if release gt 159u
+  let release = 159u
+end
+let release_us = release*1e6
+let error = v(xdut.xopen.va) - v(xdut.xopen.vb)
+meas tran release_vref find v(vref) at=$&release
+meas tran release_error find error at=$&release
+let release_error_mv = release_error*1e3
+echo "release_us = $&release_us"
+echo "release_error_mv = $&release_error_mv"
+
+if abs(vref_final - vref_nominal) lt 0.1*vref_nominal
+  echo "settle_us = $&settle_us"
+else
+  echo "startup: vref is more than 10% from nominal, settle_us withheld"
+end
+.endc
+.end

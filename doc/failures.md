@@ -16,12 +16,44 @@ A PMOS copy of M_out into an NMOS diode made the cascode gate. A step on g moved
 
 ## Tail bias loop
 
-The tail current follows g through the bias mirror. A change of the tail reaches g at once through the dp side and late through the load diode on the dn side, so the loop through the tail is positive, with a gain near C(d2)/C(g) (the load's gate area is large to keep its offset small). With nbias held by an ideal source the circuit was stable, which located the loop. A 3 pF MIM capacitor from g to VDD and a low-pass on the bias leg (RB with 6.8 pF of gate capacitance at its drain) now keep that loop below unity gain.
+The tail current followed g through a bias mirror. A change of the tail reaches g at once through the dp side and late through the load diode on the dn side, so the loop through the tail is positive, with a gain near C(d2)/C(g); the load's gate area is large to keep its offset small. With nbias held by an ideal source the circuit was stable, which located the loop. A first fix (3 pF from g to VDD and a low-pass on the bias leg) held the operating point, but the capacitor on g pulled the output pole down to about 94 kHz: a 20 nA pulse into vref grew into a 60 kHz oscillation and the loop bench read -33 degrees. Filtering the tail bias far enough would take nanofarads. The tail is now a res_high_po resistor (0.35/150), so its current follows the input common mode (0.9 to 1.6 uA over the corners) and no loop runs through it. g carries no added capacitance, and the loop has 64 to 69 degrees of margin at the three corners.
 
 ## First stage latched with VREF at the rail
 
-A degenerated load can carry at most about (VDD - Vsg)/RD, near 5 uA at 1.6 V. When the start-up pulled g low, the bias mirror gave the tail tens of microamps, both load diodes collapsed, and the first stage held g near ground with VREF at the rail. RB now sits in the drain of the bias leg: it drops 0.4 V at the nominal 1.2 uA, which leaves the copy saturated, and caps the leg near 2.5 times nominal when g is low.
+A degenerated load can carry at most about (VDD - Vsg)/RD, near 5 uA at 1.6 V. When the start-up pulled g low, the mirrored tail took tens of microamps, both load diodes collapsed, and the first stage held g near ground with VREF at the rail. The resistor tail cannot grow with g, so this state is gone. A first resistor tail of 2.9 uA (0.35/60) was too much for the load at ss_cold (d2 at 0.33 V, the dn cascode in triode, PSRR 6 dB); 0.35/150 leaves the load its 0.95 V of Vsg at -40 C.
+
+## IPTAT ratio off by a quarter
+
+A single 10.4/4 PMOS for the IPTAT copy gave 1.91 uA instead of 2.5 uA, because a narrow lvt PMOS has a Vth some 40 mV lower than a wide one. The copy is now ten 1/4 units, the same device as the two M_out units.
+
+## Feed-forward capacitor across R2b too small
+
+With 10 x 10 um across R2b the vb pole and zero did not meet, and the margin at tt was 49 degrees. A pole-zero pair cancels when CF/(CF + Cnode) equals the node's divider ratio (0.119 at vb, with about 2.3 pF of pair gate on the node). 12 x 12 um gives 61 degrees.
 
 ## Start-up overshoot and relaxation
 
-The first start-up pulled g to ground while VDD was still ramping. M_out then drove VREF to the rail, the amplifier turned M_out fully off, and with M_out off the whole amplifier lost its bias. VREF fell back through the core to the start-up trip and the cycle repeated. The start-up block was reworked (trip point and kick strength).
+The first start-up pulled g to ground through an NMOS while VDD was still ramping. M_out then drove VREF to the rail, the amplifier turned M_out fully off, and VREF fell back through the core to the start-up trip, so the loop relaxed instead of settling. The kick now goes through a replica of M_out: a switch ties g to a diode-connected copy of M_out that a long NMOS stack sinks 0.4 to 1.9 uA from, so M_out carries a bounded copy of that current and VREF rises from below.
+
+## Sense inverter that could not trip high enough
+
+With a PMOS gated by VREF in the sense inverter, the trip stayed near 0.6 V at ss, -40 C and 1.6 V whatever the NMOS size, right where the core error is only about three sigma of offset. The inverter load is now a long PMOS with its gate on vss, and the trip sits at 0.83 to 0.97 V over the corners.
+
+## Switch and sink released together
+
+With the replica switch and the sink on the same signal, the sink faded first at release, the replica lifted g, and the part parked at the trip (1.0 V at tt). The sink now runs from kick2, an inverter with a high threshold after the switch drive, so the switch opens first.
+
+## Replica at half of M_out
+
+With the replica at half of M_out, M_out's current during the kick was too small at 125 C, and ss at 125 C parked at 0.93 V, below the trip. The replica now equals M_out and the trip was lowered.
+
+## Kick NMOS in a broken model bin
+
+The first kick NMOS was 0.42/20. In that bin the ss model has a negative output conductance near zero Vds, and every ss run either stopped or fell into a false latched state (VREF 1.585 V, g 0.08 V, 70 uA). No device in the start-up is now narrower than 0.55 um at a length above 8 um.
+
+## Leaking start-up switch at ff and 125 C
+
+A single lvt switch (1/0.5) between g and the replica leaked 12 nA into g at ff and 125 C. That is an amplifier offset of 1.3 mV, and VREF at 125 C fell 17 mV, which made the box temperature coefficient 105 ppm/C at ff_hot. The switch is now two lvt devices of 1/2 in series; the offset at ff and 125 C is 0.16 mV and the coefficient 33 ppm/C.
+
+## Settling measured against a stale name
+
+In the first start-up bench a measure named vref replaced the node vector vref, so an oscillating run reported settle_us = 0. The mean is now measured as vref_final.
