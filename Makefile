@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/rein_centroid.toml
 TYPICAL := operating tempco psrr loop noise
 
-.PHONY: all netlists run test signoff pending clean
+.PHONY: all netlists run test signoff pending plots clean
 
 all: netlists test
 
@@ -31,3 +31,16 @@ pending:
 
 clean:
 	rm -rf build
+
+# datasheet curves, from fresh runs at the three corners; each sim empties its own folder,
+# so the waveforms are copied out after every run
+plots: netlists
+	@rm -rf build/plots
+	@for corner in tt ss_cold ff_hot; do \
+		for bench in tempco startup; do \
+			signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 >/dev/null || exit 1; \
+			mkdir -p build/plots/$$bench; \
+			cp -r build/signoff/rein_centroid.sim.$$bench/spec/$$bench/* build/plots/$$bench/; \
+		done; \
+	done
+	$(PYTHON) doc/plots.py

@@ -11,7 +11,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
-RUNS = ROOT / "build" / "signoff"
+RUNS = ROOT / "build" / "plots"
 
 
 def columns(path):
@@ -24,7 +24,7 @@ def columns(path):
 def vref_over_temperature():
     figure, axes = plt.subplots(figsize=(5, 3.2))
     for corner in ("tt", "ss_cold", "ff_hot"):
-        temp, vref = columns(RUNS / "rein_centroid.sim.tempco" / "spec" / "tempco" / corner / "vref_temp.txt")
+        temp, vref = columns(RUNS / "tempco" / corner / "vref_temp.txt")
         axes.plot(temp, vref * 1e3, label=corner)
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("VREF (mV)")
@@ -38,13 +38,15 @@ def vref_over_temperature():
 def startup():
     figure, axes = plt.subplots(figsize=(5, 3.2))
     for corner in ("tt", "ss_cold", "ff_hot"):
-        time, vref = columns(RUNS / "rein_centroid.sim.startup" / "spec" / "startup" / corner / "vref_startup.txt")
-        axes.plot(time * 1e6, vref, label=corner)
+        for temp in ("-40", "125"):
+            run = f"{corner}_temp_{temp}"
+            time, vref = columns(RUNS / "startup" / run / "vref_startup.txt")
+            axes.plot(time * 1e6, vref, label=f"{corner}, {temp} C", linewidth=1)
     axes.set_xlabel("time (us)")
     axes.set_ylabel("VREF (V)")
     axes.set_title("Start-up from a 10 us supply ramp, schematic")
     axes.grid(True, alpha=0.3)
-    axes.legend()
+    axes.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "startup.png", dpi=100)
 

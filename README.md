@@ -1,0 +1,94 @@
+# rein-centroid
+
+rein-centroid is a Kuijk bandgap reference for a SKY130 power-management chip. It gives a VREF of about 1.24 V to the chip's LDO and buck error amplifiers and its brown-out comparator, and a 2.5 uA PTAT bias current. It runs from 1.6 to 2.0 V over -40 to 125 C and has no trim, so its untrimmed accuracy comes from layout and area: the 8:1 PNP pair sits in a common-centroid 5x5 array, the 22:22:2 resistor string in a mirror-symmetric ABBA row, and the amplifier's input pair in a cross-coupled quad of 500 um2 a side.
+
+The design is at the first-cut stage. Every leaf block exists as transistors and the whole circuit works at the three corners on the schematic. The core is not drawn yet, so no figure below comes from an extracted layout.
+
+```
+        VDD ──┬──────────────┬───────────────────┬──────────────┐
+              │              │                   │              │
+         [amplifier]    [ptat_mirror]        [startup]          │
+   va ─┐  degenerated    10 units of M_out   sense inverter,    │
+   vb ─┤  PMOS load,     into IPTAT          replica-limited    │
+[input_quad] cascodes,          │            kick on g, EN      │
+   dp, dn    Cc, M_out ── g ────┴───────────────────┘          IPTAT
+              │
+             VREF ─────────────── 6 pF MIM + next stage
+              │
+        [res_array]  R2a 22 units to va (vtap 9 units above va), R2b 22 units to vb, R1 2 units vb to vc
+              │
+        [pnp_array]  1 unit at va (centre), 8 units at vc, ring of 16 dummies
+             VSS
+```
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd | supply | 1.6 to 2.0 V |
+| vss | ground | substrate and PNP collectors |
+| en | input | VDD-level CMOS; high enables, low turns every branch off and discharges VREF |
+| vref | output | about 1.24 V into a MOS gate and a 6 pF cap_mim_m3_1 filter |
+| iptat | output | 2.5 uA at 27 C, sourced from VDD |
+
+## Results
+
+All figures come from the schematic, in one `signoff run signoff/rein_centroid.toml` (the CI run of this commit). Each is the worst over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -40 C, high R and C) and ff_hot (ff, 2.0 V, 125 C, low R and C) unless a corner is named.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| VREF, typical | 1.215 to 1.265 V | 1.2422 V | tt | met |
+| IPTAT, typical | 2.25 to 2.75 uA | 2.455 uA | tt | met |
+| Supply current, typical | at most 40 uA | 4.63 uA | tt | met |
+| VREF from nominal, each corner | within 2% | -0.65% | ff_hot | met |
+| Mean plus three sigma, 30 samples | within 2.5% | 1.40% | ss_cold at 27 C, 1.8 V | met |
+| Box temperature coefficient | at most 60 ppm/C | 32.7 ppm/C | ff_hot | met |
+| PSRR at 10 kHz | at least 40 dB | 45.0 dB | ff_hot | met |
+| Phase margin | at least 50 deg | 63.9 deg | ff_hot | met |
+| Start-up after a 10 us ramp, -40 and 125 C | at most 50 us | 34.0 us | ss_cold at 125 C | met |
+| Re-enable after 10 us of disable | at most 50 us | 30.0 us | ss_cold | met |
+| Temperature coefficient (stretch) | at most 30 ppm/C | 32.7 ppm/C | ff_hot | missed |
+| Noise, 10 Hz to 100 kHz (stretch) | at most 200 uVrms | 515 uVrms | ff_hot | missed |
+| Model against transistors | at most 3 mV | | | not built |
+| Yield at 1.6 V, model | at least 90% | | | not built |
+
+The project adds its own rows: the amplifier's input offset sigma (0.328 mV at tt against the 0.36 mV budget, stretch), start-up and re-enable over 10 mismatch seeds at ss_cold (at most 20.6 us and 39.7 us), and the shutdown state just before EN rises (VREF under 0.5 mV, g within 20 uV of VDD, 27 nA of supply current at ff_hot). doc/datasheet.md has the curves, and doc/design_review.rst the review of the plan.
+
+## Using the project
+
+Two commands do everything on a fresh machine:
+
+```
+make run     # the typical benches: operating point (VREF, IPTAT, supply current), tempco, psrr, loop, noise
+make test    # the tests
+```
+
+`make run` prints each bench's figures and the rows they meet at tt. The project needs these tools, which the machine provides: ngspice, the SkyWater sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff run signoff/rein_centroid.toml` (or `make signoff`) runs every bench at every corner and mismatch sample and judges each row. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+
+`.ci/run` installs what it needs (make and patch from Debian, pytest, numpy and scipy from PyPI), runs `make test`, runs `signoff run` on every configuration in signoff/, and prints signoff/pending. On this 8-core machine the sign-off run takes about 70 s and the whole CI run about two minutes.
+
+`make plots` reruns the tempco and start-up benches at the three corners and redraws the datasheet's PNG curves with doc/plots.py.
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| cells/ | one leaf block a file, and the top level rein_centroid.sp. res_array.sp is generated by gen_res_array.py; the others are hand-written |
+| benches/ | ngspice testbenches; nominal.sp holds the recorded nominal VREF and load.sp the next-stage load |
+| signoff/ | the configuration, the unchanged copy of the locked limits, and pending |
+| tests/ | pytest tests of the netlists; tests/faults/ holds the planted-bug patches |
+| doc/ | datasheet, design review, design failures, curves |
+
+The layout/ and model/ folders come with the drawn core and the behavioural model.
+
+## Changes to the plan
+
+A few block ports differ from the plan, each for a reason found on the way (doc/failures.md has the stories):
+
+- res_array has a sixth port, vtap, a tap on R2a 9 units above va. It biases the amplifier's cascode gates, because a cascode bias derived from g closed a fast positive loop through Cc.
+- The amplifier's first-stage tail is a res_high_po resistor, and ptat_mirror has lost its nbias output. A tail mirrored from M_out closed a positive loop through the slow load diode. This departs from the specification's description, in which the PTAT mirror also biases the first stage, and it stands in signoff/pending for that reason.
+- The top level also holds rein_centroid_open, the same circuit with the amplifier's output on its own port, so the loop bench can break the loop between the amplifier and the rest of the VREF net. The feed-forward capacitors across R2a and R2b sit in the top level.
+
+## Open items
+
+signoff/pending lists everything not built or not met: the behavioural model with its two rows (model agreement and yield) and its tests, the drawn core (three layouts with their kind-analog configurations, and the nominal VREF taken from the extracted layout), a second circuit fault that moves a figure of the model, a layout fault, and the departure in the first-stage bias. The two stretch rows (temperature coefficient at ff_hot and noise) are printed as missed.
+
+Runs made once outside CI, on the schematic, at the crossings that the ranges allow: ss at -40 C with 2.0 V and ff at 125 C with 1.6 V (operating, startup and enable benches). All held their rows there. At ff, -40 C and 1.6 V the start-up releases with a core error of only 1.1 mV, about three sigma of offset, during the ramp. Passive corners against transistor corners (ss with low R and C, ff with high) were not run. At -40 C the start-up overshoots the final VREF by about 30 mV for a few microseconds (doc/startup.png) before it settles.
