@@ -4,6 +4,7 @@
 import sys
 from pathlib import Path
 
+# 0.69 um holds the ratio error near 1 mV at VREF; 240 um puts the VREF(T) peak near 40 C
 UNIT_W = 0.69
 UNIT_L = 240
 

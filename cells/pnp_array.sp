@@ -18,7 +18,7 @@ XD14 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
 * row 2, the single unit at the centre
 XD20 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ21 vss vss e8 sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ22 vss vss e1 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ22 vss vss e1 sky130_fd_pr__pnp_05v5_W3p40L3p40  $ Q1, the larger kit cell for IS and beta matching
 XQ23 vss vss e8 sky130_fd_pr__pnp_05v5_W3p40L3p40
 XD24 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
 

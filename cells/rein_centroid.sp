@@ -15,8 +15,8 @@ Xstart vref g en vdd vss startup
 
 * feed-forward across R2a and R2b. Each pole-zero pair cancels when CF/(CF + Cnode) equals
 * the node's divider ratio (0.042 at va, 0.119 at vb) with about 2.3 pF of pair gate per node
-XCFA vref va sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XCFB vref vb sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XCFA vref va sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ 49 um2, about 0.1 pF
+XCFB vref vb sky130_fd_pr__cap_mim_m3_1 w=12 l=12  $ 144 um2, about 0.29 pF
 
 * estimated wire loads between the blocks
 Cw_vref vref vss 40f

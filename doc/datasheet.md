@@ -43,7 +43,7 @@ Schematic, from the `signoff run` of this commit. tt is 1.8 V and 27 C, ss_cold 
 | Re-enable after 10 us of disable | 30.0 us worst | ss_cold |
 | Supply current disabled | 27 nA worst | ff_hot |
 
-The noise is well over the 200 uVrms goal. The design review expected 280 to 370 uVrms from R1 and the PNPs at this current; the simulated figure is higher still.
+The noise is well over the 200 uVrms goal. The design review expected 280 to 370 uVrms from R1 and the PNPs at this current; the simulated figure is higher still. A one-off run of the noise bench at tt that printed each device's share (schematic, not part of CI) puts the flicker noise of the 1x PNP first (246 uVrms), then each R1 unit (146 uVrms) and each input device (about 100 uVrms), so the poly resistors do make noise in .noise.
 
 ## Curves
 
