@@ -63,7 +63,7 @@ make test    # the tests
 
 `make run` prints each bench's figures and the rows they meet at tt. The project needs these tools, which the machine provides: ngspice, the SkyWater sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff run signoff/rein_centroid.toml` (or `make signoff`) runs every bench at every corner and mismatch sample and judges each row. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
-`.ci/run` installs what it needs (make and patch from Debian, pytest, numpy and scipy from PyPI), runs `make test`, runs `signoff run` on every configuration in signoff/, and prints signoff/pending. On this 8-core machine the sign-off run takes about 70 s and the whole CI run about two minutes.
+`.ci/run` installs what it needs (make and patch from Debian, pytest, numpy and scipy from PyPI), runs `make test`, runs `signoff run` on every configuration in signoff/, and prints signoff/pending. On an 8-core machine the sign-off run takes about 65 s and the whole CI run, in a fresh clone, about 75 s.
 
 `make plots` reruns the tempco and start-up benches at the three corners and redraws the datasheet's PNG curves with doc/plots.py.
 

@@ -1,6 +1,6 @@
 # Design failures
 
-Each note gives what failed, why, and what was changed. All of them were met on the schematic.
+Each note gives what failed, why, and what was changed. All of them were met on the schematic. The figures come from the project's benches and from one-off decks run while designing (a pulse into vref, g forced to ground, a probe on the tail bias), which are not kept in the project.
 
 ## Regular PMOS left no headroom
 
