@@ -18,6 +18,10 @@ A PMOS copy of M_out into an NMOS diode made the cascode gate. A step on g moved
 
 The tail current followed g through a bias mirror. A change of the tail reaches g at once through the dp side and late through the load diode on the dn side, so the loop through the tail is positive, with a gain near C(d2)/C(g); the load's gate area is large to keep its offset small. With nbias held by an ideal source the circuit was stable, which located the loop. A first fix (3 pF from g to VDD and a low-pass on the bias leg) held the operating point, but the capacitor on g pulled the output pole down to about 94 kHz: a 20 nA pulse into vref grew into a 60 kHz oscillation and the loop bench read -33 degrees. Filtering the tail bias far enough would take nanofarads. The tail is now a res_high_po resistor (0.35/150), so its current follows the input common mode (0.9 to 1.6 uA over the corners) and no loop runs through it. g carries no added capacitance, and the loop has 64 to 69 degrees of margin at the three corners.
 
+## Mirrored tail tried again with a slow loop
+
+To keep the tail on the PTAT mirror as the specification describes, the mirrored tail was tried once more with the tail loop swamped instead of removed: 6 pF from g to VDD, Cc raised to 10 pF, and the bias-leg low-pass at node x. That version was stable (phase margin 73 to 76 degrees, a 20 nA pulse into vref rang down), but the loop's crossover fell to 16 kHz and PSRR at 10 kHz dropped to 40.1 dB at tt and 36.3 dB at ss_cold, under the 40 dB row. The resistor tail stays, with PSRR of 45 to 53 dB.
+
 ## First stage latched with VREF at the rail
 
 A degenerated load can carry at most about (VDD - Vsg)/RD, near 5 uA at 1.6 V. When the start-up pulled g low, the mirrored tail took tens of microamps, both load diodes collapsed, and the first stage held g near ground with VREF at the rail. The resistor tail cannot grow with g, so this state is gone. A first resistor tail of 2.9 uA (0.35/60) was too much for the load at ss_cold (d2 at 0.33 V, the dn cascode in triode, PSRR 6 dB); 0.35/150 leaves the load its 0.95 V of Vsg at -40 C.
