@@ -16,8 +16,9 @@ Xload vref iptat 0 next_stage
 save v(vref) v(vdd) v(xdut.xopen.xstart.kick2) v(xdut.xopen.va) v(xdut.xopen.vb)
 tran 20n 160u
 
-* the node vector is also named vref, so the mean gets its own name
 wrdata vref_startup.txt v(vref)
+
+* the node vector is also named vref, so the mean gets its own name
 meas tran vref_final avg v(vref) from=150u to=160u
 echo "vref = $&vref_final"
 

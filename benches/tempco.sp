@@ -13,12 +13,9 @@ Xload vref iptat 0 next_stage
 
 * start the sweep on the operating branch; the start-up keeps the zero state out of reach
 .nodeset v(vref)={vref_nominal} v(xdut.xopen.va)=0.7 v(xdut.xopen.vb)=0.7 v(xdut.xopen.g)={vdd-0.8}
-.options rshunt=1e12
 
 .control
 save v(vref)
-op
-let vref_op = v(vref)
 dc temp -40 125 5
 wrdata vref_temp.txt v(vref)
 meas dc vref_max max v(vref)
