@@ -1,18 +1,35 @@
-# rein-centroid: netlists, the typical benches, tests and sign-off
+# rein-centroid: netlists, the drawn core, the typical benches, tests and sign-off
 
 PYTHON ?= python3
 CONFIG := signoff/rein_centroid.toml
 TYPICAL := operating tempco psrr loop noise
+LAYOUTS := pnp_array res_array input_quad
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists run test signoff pending plots clean
+.PHONY: all netlists layout layout-plots run test signoff pending plots convergence clean
 
-all: netlists test
+all: netlists layout test
 
 # generated netlists
 netlists: cells/res_array.sp
 
 cells/res_array.sp: cells/gen_res_array.py
 	$(PYTHON) cells/gen_res_array.py $@
+
+# drawn core: each script draws its cell and writes build/layout/CELL.gds.
+# Magic exits 0 after a script error, so the GDS is removed first and its absence fails.
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	$(MAGIC) $< </dev/null >build/layout/$*.log 2>&1
+	@test -s $@ || { tail -n 20 build/layout/$*.log; echo "layout: $@ was not written" >&2; exit 1; }
+
+layout-plots: $(LAYOUTS:%=doc/%.png)
+
+doc/%.png: build/layout/%.gds layout/png.py
+	GDS=$< PNG=$@ klayout -zz -r layout/png.py
 
 # the typical corner, one bench after another
 run: netlists
@@ -28,6 +45,21 @@ signoff: netlists
 
 pending:
 	@cat signoff/pending
+
+# the operating and tempco figures at every corner, with the configured tolerances and ten times
+# tighter ones, side by side
+TIGHTER := -D reltol=1e-6 -D abstol=1e-15 -D vntol=1e-9
+
+convergence: netlists layout
+	signoff sim $(CONFIG) operating tempco --samples 0 --out build/convergence/configured >/dev/null
+	signoff sim $(CONFIG) operating tempco --samples 0 $(TIGHTER) --out build/convergence/tighter >/dev/null
+	@{ paste -d, build/convergence/configured/spec/values.csv build/convergence/tighter/spec/values.csv \
+		| awk -F, '{ print $$1, $$2, $$3, $$8, $$4 }'; \
+	for corner in tt ss_cold ff_hot; do \
+		printf 'vref_at_27C %s %s %s V\n' $$corner \
+			$$(awk '/^vref_27 *=/ { print $$3 }' build/convergence/configured/spec/tempco/$$corner/run.log) \
+			$$(awk '/^vref_27 *=/ { print $$3 }' build/convergence/tighter/spec/tempco/$$corner/run.log); \
+	done; } | column -t
 
 clean:
 	rm -rf build

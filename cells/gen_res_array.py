@@ -55,16 +55,7 @@ def netlist():
             f"XU{position:02d} {left} {right} vss sky130_fd_pr__res_high_po "
             f"w={UNIT_W} l={UNIT_L}  $ {name}"
         )
-    lines += [
-        "",
-        "* estimated wire loads, until the row is drawn",
-        "Cw_vref vref vss 30f",
-        "Cw_va va vss 20f",
-        "Cw_vb vb vss 20f",
-        "Cw_vc vc vss 10f",
-        "Cw_vtap vtap vss 10f",
-        ".ends res_array",
-    ]
+    lines.append(".ends res_array")
     return "\n".join(lines) + "\n"
 
 

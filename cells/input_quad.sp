@@ -13,11 +13,4 @@ XDL0 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=25 l=10 ad=7.25 as=7.25 pd=50
 XDR0 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=25 l=10 ad=7.25 as=7.25 pd=50.58 ps=50.58  $ row-end dummy
 XDL1 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=25 l=10 ad=7.25 as=7.25 pd=50.58 ps=50.58  $ row-end dummy
 XDR1 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=25 l=10 ad=7.25 as=7.25 pd=50.58 ps=50.58  $ row-end dummy
-
-* estimated wire loads, until the quad is drawn
-Cw_dp dp vss 8f
-Cw_dn dn vss 8f
-Cw_tail tail vss 8f
-Cw_va va vss 5f
-Cw_vb vb vss 5f
 .ends input_quad

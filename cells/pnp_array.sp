@@ -35,8 +35,4 @@ XD41 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
 XD42 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
 XD43 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
 XD44 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
-
-* estimated wire loads, until the array is drawn
-Cw_e1 e1 vss 5f
-Cw_e8 e8 vss 15f
 .ends pnp_array
