@@ -15,21 +15,21 @@ Xload vref iptat 0 next_stage
 
 .control
 save v(vref) v(vdd) v(xdut.xopen.g) i(vsupply)
-tran 20n 170u
+tran 20n 250u
 
 * shutdown, just before EN rises
 meas tran off_vref find v(vref) at=109.9u
 meas tran off_vdd find v(vdd) at=109.9u
 meas tran off_g find v(xdut.xopen.g) at=109.9u
 meas tran off_idd avg i(vsupply) from=108u to=109.9u
-let off_g_drop = off_vdd - off_g
+let off_g_drop = abs(off_vdd - off_g)
 let off_idd_ua = -off_idd*1e6
 echo "off_vref = $&off_vref"
 echo "off_g_drop = $&off_g_drop"
 echo "off_idd_ua = $&off_idd_ua"
 
 * the node vector is also named vref, so the mean gets its own name
-meas tran vref_final avg v(vref) from=160u to=170u
+meas tran vref_final avg v(vref) from=240u to=250u
 echo "vref = $&vref_final"
 
 * settling from the EN edge, from the last sample outside 1% of the final value

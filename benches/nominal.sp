@@ -1,3 +1,3 @@
-* Recorded nominal VREF: the operating bench at tt, 27 C and 1.8 V, on the schematic until
-* the core is drawn and extracted. Every bench reads this line.
-.param vref_nominal = 1.24222
+* Recorded nominal VREF: the operating bench at tt, 27 C and 1.8 V, with the PNP array, the
+* resistor array and the input quad extracted from their layouts. Every bench reads this line.
+.param vref_nominal = 1.241773

@@ -13,7 +13,7 @@ Xdut vdd 0 en vref iptat rein_centroid
 Xload vref iptat 0 next_stage
 
 .control
-save v(vref) v(vdd) v(xdut.xopen.xstart.kick2) v(xdut.xopen.va) v(xdut.xopen.vb)
+save v(vref) v(vdd) v(xdut.xopen.kick) v(xdut.xopen.va) v(xdut.xopen.vb)
 tran 20n 160u
 
 wrdata vref_startup.txt v(vref)
@@ -21,6 +21,11 @@ wrdata vref_startup.txt v(vref)
 * the node vector is also named vref, so the mean gets its own name
 meas tran vref_final avg v(vref) from=150u to=160u
 echo "vref = $&vref_final"
+
+* overshoot above the final value after the kick lets go, for the datasheet
+meas tran vref_peak max v(vref) from=10u to=160u
+let overshoot_pct = 100*(vref_peak - vref_final)/vref_final
+echo "overshoot_pct = $&overshoot_pct"
 
 * settling, from the last sample outside 1% of the final value
 let outside = abs(v(vref) - vref_final) gt 0.01*vref_final
@@ -31,7 +36,7 @@ if settle_us lt 0
 end
 
 * release, the last time the kick drive was high
-let kicking = v(xdut.xopen.xstart.kick2) gt 0.5*v(vdd)
+let kicking = v(xdut.xopen.kick) gt 0.5*v(vdd)
 let release = vecmax(time*kicking)
 if release gt 159u
   let release = 159u

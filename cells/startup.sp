@@ -1,5 +1,5 @@
 * startup: replica-limited kick on g while vref is low; en low holds g at vdd and discharges vref
-.subckt startup vref g en vdd vss
+.subckt startup vref g kick2 en vdd vss
 
 * enable inverter
 XMPE enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=1 ad=0.16 as=0.16 pd=1.68 ps=1.68  $ logic only, smallest safe bin
@@ -15,7 +15,8 @@ XMNS2 ns vref vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=8 ad=0.16 as=0.16 pd=1.68
 
 * switch and sink drives
 * kick2 is the sink drive and has a high threshold, so on release the switch opens before the
-* sink lets go. With the sink on kick itself it fades first, the replica lifts g, and the part
+* sink lets go. It is also a port, because it shorts the tail-bias low-pass while the kick
+* lasts. With the sink on kick itself it fades first, the replica lifts g, and the part
 * parks at the trip at 125 C.
 XMPB kickb kick vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ plain inverter
 XMNB kickb kick vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=2 ad=0.16 as=0.16 pd=1.68 ps=1.68  $ plain inverter
@@ -23,10 +24,9 @@ XMPC kick2 kickb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 p
 XMNC kick2 kickb vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=8 ad=0.16 as=0.16 pd=1.68 ps=1.68  $ weak pull-down for the high threshold
 
 * kick current into the replica
-XMNK1 k kick2 n1 vss sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68  $ four l=20 in series: 0.4 to 1.9 uA over the corners
+XMNK1 k kick2 n1 vss sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68  $ three l=20 in series; a fourth made the kick too slow at ss and -40 C
 XMNK2 n1 kick2 n2 vss sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68  $ part of the sink stack
-XMNK3 n2 kick2 n3 vss sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68  $ part of the sink stack
-XMNKE n3 en vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68  $ enable gate, last of the stack
+XMNKE n2 en vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68  $ enable gate, last of the stack
 
 * replica of M_out, switched onto g while kicking
 * The replica sets g, so M_out carries a copy of the sink current and vref rises from below.

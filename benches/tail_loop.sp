@@ -1,0 +1,36 @@
+* rein_centroid tail bias loop, broken at the tail gates
+.include ../cells/rein_centroid.sp
+.include nominal.sp
+.csparam vref_nominal = {vref_nominal}
+.include load.sp
+
+Vsupply supply 0 {vdd}
+Rsupply supply vdd 10
+Ren vdd en 1k
+
+* The tail gates draw no current and the 10 pF filter drives them, so a voltage injection
+* between the filter output (nbias) and the gates (nbamp) reads the loop alone.
+Xdut vdd 0 en vref vref vref nbias nbamp iptat rein_centroid_open
+Vinj nbamp nbias dc 0 ac 1
+Xload vref iptat 0 next_stage
+
+.nodeset v(vref)={vref_nominal} v(xdut.va)=0.7 v(xdut.vb)=0.7 v(xdut.g)={vdd-0.8}
+
+.control
+save v(vref) v(nbias) v(nbamp)
+op
+let vref_op = v(vref)
+echo "vref = $&vref_op"
+
+if abs(vref_op - vref_nominal) lt 0.1*vref_nominal
+  ac dec 40 1 100meg
+  let loop_db = db(v(nbias)/v(nbamp))
+  meas ac peak_db max loop_db
+  meas ac peak_hz when loop_db=peak_db
+  let tail_margin_db = -peak_db
+  echo "tail_margin_db = $&tail_margin_db"
+else
+  echo "tail_loop: vref is more than 10% from nominal, figure withheld"
+end
+.endc
+.end
