@@ -6,7 +6,7 @@ TYPICAL := operating tempco psrr loop noise
 LAYOUTS := pnp_array res_array input_quad
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout layout-plots run test signoff pending plots convergence clean
+.PHONY: all netlists layout layout-plots run test signoff pending plots convergence crossings clean
 
 all: netlists layout test
 
@@ -60,6 +60,16 @@ convergence: netlists layout
 			$$(awk '/^vref_27 *=/ { print $$3 }' build/convergence/configured/spec/tempco/$$corner/run.log) \
 			$$(awk '/^vref_27 *=/ { print $$3 }' build/convergence/tighter/spec/tempco/$$corner/run.log); \
 	done; } | column -t
+
+# crossings of the specification's ranges, run once outside CI: passive corners against
+# transistor corners, and each extreme process at the other end of the supply range
+CROSSING_BENCHES := operating psrr loop tail_loop miller_loop startup enable latch
+
+crossings: netlists layout
+	signoff sim signoff/crossings/rein_centroid_crossings.toml $(CROSSING_BENCHES) \
+		--corner ss_low_rc,ff_high_rc --samples 0 --out build/crossings/passives
+	signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner ss_cold --at vdd=2.0 --samples 0 --out build/crossings/ss_2v0
+	signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner ff_hot --at vdd=1.6 --samples 0 --out build/crossings/ff_1v6
 
 clean:
 	rm -rf build

@@ -16,15 +16,43 @@ A PMOS copy of M_out into an NMOS diode made the cascode gate. A step on g moved
 
 ## Tail bias loop
 
-The tail current followed g through a bias mirror. A change of the tail reaches g at once through the dp side and late through the load diode on the dn side, so the loop through the tail is positive, with a gain near C(d2)/C(g); the load's gate area is large to keep its offset small. With nbias held by an ideal source the circuit was stable, which located the loop. A first fix (3 pF from g to VDD and a low-pass on the bias leg) held the operating point, but the capacitor on g pulled the output pole down to about 94 kHz: a 20 nA pulse into vref grew into a 60 kHz oscillation and the loop bench read -33 degrees. Filtering the tail bias far enough would take nanofarads. The tail is now a res_high_po resistor (0.35/150), so its current follows the input common mode (0.9 to 1.6 uA over the corners) and no loop runs through it. g carries no added capacitance, and the loop has 64 to 69 degrees of margin at the three corners.
+The tail current followed g through a bias mirror. A change of the tail reaches g at once through the dp side and late through the load diode on the dn side, so the loop through the tail is positive, with a gain near C(d2)/C(g); the load's gate area is large to keep its offset small. With nbias held by an ideal source the circuit was stable, which located the loop. A first fix (3 pF from g to VDD and a low-pass on the bias leg) held the operating point, but the capacitor on g pulled the output pole down to about 94 kHz: a 20 nA pulse into vref grew into a 60 kHz oscillation and the loop bench read -33 degrees. Filtering the tail bias far enough looked like it would take nanofarads. The tail then became a res_high_po resistor (0.35/150), whose current follows the input common mode (0.9 to 1.6 uA over the corners), until the third attempt below.
 
 ## Mirrored tail tried again with a slow loop
 
-To keep the tail on the PTAT mirror as the specification describes, the mirrored tail was tried once more with the tail loop swamped instead of removed: 6 pF from g to VDD, Cc raised to 10 pF, and the bias-leg low-pass at node x. That version was stable (phase margin 73 to 76 degrees, a 20 nA pulse into vref rang down), but the loop's crossover fell to 16 kHz and PSRR at 10 kHz dropped to 40.1 dB at tt and 36.3 dB at ss_cold, under the 40 dB row. The resistor tail stays, with PSRR of 45 to 53 dB.
+To keep the tail on the PTAT mirror as the specification describes, the mirrored tail was tried once more with the tail loop swamped instead of removed: 6 pF from g to VDD, Cc raised to 10 pF, and the bias-leg low-pass at node x. That version was stable (phase margin 73 to 76 degrees, a 20 nA pulse into vref rang down), but the loop's crossover fell to 16 kHz and PSRR at 10 kHz dropped to 40.1 dB at tt and 36.3 dB at ss_cold, under the 40 dB row. The resistor tail stayed for the first landing.
 
 ## First stage latched with VREF at the rail
 
-A degenerated load can carry at most about (VDD - Vsg)/RD, near 5 uA at 1.6 V. When the start-up pulled g low, the mirrored tail took tens of microamps, both load diodes collapsed, and the first stage held g near ground with VREF at the rail. The resistor tail cannot grow with g, so this state is gone. A first resistor tail of 2.9 uA (0.35/60) was too much for the load at ss_cold (d2 at 0.33 V, the dn cascode in triode, PSRR 6 dB); 0.35/150 leaves the load its 0.95 V of Vsg at -40 C.
+A degenerated load can carry at most about (VDD - Vsg)/RD, near 5 uA at 1.6 V. When the start-up pulled g low, the mirrored tail took tens of microamps, both load diodes collapsed, and the first stage held g near ground with VREF at the rail. The resistor tail of the first landing could not grow with g, so this state went away with it (the third attempt below removes it another way). A first resistor tail of 2.9 uA (0.35/60) was too much for the load at ss_cold (d2 at 0.33 V, the dn cascode in triode, PSRR 6 dB); 0.35/150 leaves the load its 0.95 V of Vsg at -40 C.
+
+## Resistor tail starved when hot
+
+The resistor tail's current is the input common mode minus the pair's Vgs over 148 kOhm, and Vbe1 falls faster than Vgs, so the tail carried about 0.9 uA at 125 C against 1.6 uA at -40 C. The loop's crossover fell from about 115 kHz to 24 kHz, and PSRR at 10 kHz at ss, 1.6 V and 125 C was 40.06 dB on the schematic. The third mirrored-tail attempt below removes the cause: a PTAT tail keeps a weak-inversion pair's gm, and with it the crossover, nearly constant over temperature. The psrr_hot row now reads 48.2 dB there with the core extracted.
+
+## Third mirrored tail: a low-pass in the bias path, and no degeneration in the load
+
+The third attempt started from the analysis of the first two. The tail loop's DC gain is near 1 + gm RD, and above the d2 pole its gain is near C(d2)/C(g), so neither a capacitor on g nor the main loop alone can hold it. Instead, nbias reaches the tail gates through a low-pass, and the start-up kick shorts the low-pass so the tail comes up with the core. Breaking the loop at the tail gates (bench tail_loop, main loop closed) gave, at tt, ss_cold and ff_hot, on the schematic with a tail of two units and Cc of 3 pF:
+
+| Low-pass | Largest tail-loop gain | Transient from a supply ramp |
+|---|---|---|
+| none | | VREF oscillated between 1.54 and 1.84 V |
+| 1 MOhm, 1 pF (160 kHz) | +2.4 to +4.1 dB | oscillated |
+| 1 MOhm, 3 pF (53 kHz) | -3.7 to -5.4 dB | settled |
+| 1 MOhm, 10 pF (16 kHz) | -8 to -15 dB | settled |
+
+The 16 kHz low-pass was kept. With the load still degenerated (167 kOhm), the part latched from the supply ramp with VREF at the rail (1.78 V at tt, 1.585 V at ss_cold), because the tail copy of M_out with g at ground draws several times what a degenerated load can carry. Three fixes were tried. PMOS diodes across the degeneration resistors did not help, because the load devices themselves then limit. A bias copy degenerated by 250 kOhm still latched (VREF 1.779 V). An lvt switch under the tail, gated by g, made a new stuck state with g at 0.55 V and VREF at 1.765 V. What worked was removing the degeneration: a 24/24 load a side can carry more than the tail copy (W/L 0.5 times three) at any g. The latch bench, which starts with g, d2 and the tail at ground and VREF at 1.6 V, stays latched at tt and ss_cold with the degenerated load and recovers in 37 to 46 us without it.
+
+The load lost its degeneration, so it got more area for offset: 24/16 gave an offset sigma of 0.415 mV and 24/24 gives 0.377 mV with the present 1.5 uA tail, against the 0.36 mV stretch goal, which stays listed. The larger load lowered the mirror pole, and the phase margin at ff_hot fell to 49.8 degrees. Cc went from 3 to 4 pF and the feed-forward capacitor across R2b from 12 x 12 to 15 x 15 um, which gives 60 degrees at ff_hot with the core extracted.
+
+## Start-up with a live tail
+
+With the low-pass bypassed while kicking, the tail is fully on during the kick, unlike the resistor tail, which starved at low VREF. Two effects slowed the start-up at ss and -40 C.
+
+- The fast rise of VREF couples through the feed-forward capacitors, so vb leads va and the amplifier pulls g up against the kick. The coupling grows with the capacitor across R2b: at 17 x 17 um the re-enable after 10 us of disable took up to 49.7 us over 10 seeds at ss_cold, and at 12 x 12 um the phase margin at ff_hot fell to 49.5 degrees. 15 x 15 um sits between the two.
+- nbias leaves the kick away from its final value and relaxes through the low-pass. While it does, VREF creeps for 10 to 20 us.
+
+Three changes were tried and dropped. Holding the tail off during the kick left the amplifier without a tail at release, and VREF cycled around the trip (0.84 to 0.98 V after 150 us). A low-pass without the bypass made the start-up take 52 to 70 us at ss_cold. An NMOS gated by VREF in the bias branch took the start-up to 77 us at ss and -40 C. A switch tying dp to dn while kicking cut the start-up at ss_cold from 38.5 to 33 us but let VREF overshoot by 20% at ss and -40 C. What was kept is a kick sink of three l=20 devices instead of four, which gives a third more kick current: re-enable over 10 seeds at ss_cold went from 46.9 to 44.1 us, and the overshoot stays under 3.5% at the three corners.
 
 ## IPTAT ratio off by a quarter
 
