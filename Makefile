@@ -62,14 +62,16 @@ convergence: netlists layout
 	done; } | column -t
 
 # crossings of the specification's ranges, run once outside CI: passive corners against
-# transistor corners, and each extreme process at the other end of the supply range
+# transistor corners, the skew processes when cold, and each extreme process at the other end
+# of the supply range. Rows that hold only at tt miss at these corners, and signoff sim then
+# exits non-zero, so make goes on past each run (the leading -) and every figure is printed.
 CROSSING_BENCHES := operating psrr loop tail_loop miller_loop startup enable latch
 
 crossings: netlists layout
-	signoff sim signoff/crossings/rein_centroid_crossings.toml $(CROSSING_BENCHES) \
-		--corner ss_low_rc,ff_high_rc --samples 0 --out build/crossings/passives
-	signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner ss_cold --at vdd=2.0 --samples 0 --out build/crossings/ss_2v0
-	signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner ff_hot --at vdd=1.6 --samples 0 --out build/crossings/ff_1v6
+	-signoff sim signoff/crossings/rein_centroid_crossings.toml $(CROSSING_BENCHES) \
+		--corner ss_low_rc,ff_high_rc,sf_cold,fs_cold --samples 0 --out build/crossings/passives_and_skew
+	-signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner ss_cold --at vdd=2.0 --samples 0 --out build/crossings/ss_2v0
+	-signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner ff_hot --at vdd=1.6 --samples 0 --out build/crossings/ff_1v6
 
 clean:
 	rm -rf build

@@ -10,9 +10,9 @@ Xopen vdd vss en vref vref vref nbias nbias iptat rein_centroid_open
 Xres vref va vb vc vtap vss res_array
 Xpnp va vc vss pnp_array
 Xquad va vb dp dn tail vss input_quad
-Xamp dp dn tail g vamp vcc vtap nbamp vdd vss amplifier
+Xamp dp dn tail g vamp vcc vtap nbamp kickb en vdd vss amplifier
 Xmirror g kick nbias iptat vdd vss ptat_mirror
-Xstart vref g kick en vdd vss startup
+Xstart vref g kick kickb en vdd vss startup
 
 * feed-forward across R2a and R2b. A pole-zero pair cancels when CF/(CF + Cnode) equals the
 * node's divider ratio (0.042 at va, 0.119 at vb) with about 2.3 pF of pair gate per node.
