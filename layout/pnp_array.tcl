@@ -55,22 +55,21 @@ for {set row 0} {$row < 5} {incr row} {
 }
 
 # vss ring on the outer collector ring
+# A square frame of one layer, from offset near to offset far inside the array's edge.
+proc frame {layer near far} {
+    set low $near
+    set high [expr {$::span - $near}]
+    set inner_low $far
+    set inner_high [expr {$::span - $far}]
+    rect $layer $low $low $inner_low $high
+    rect $layer $inner_high $low $high $high
+    rect $layer $low $low $high $inner_low
+    rect $layer $low $inner_high $high $high
+}
 set inner 0.625
 set outer 0.13
-set top [expr {$span - $outer}]
-set ring_top [expr {$span - $inner}]
-rect metal1 $outer $outer $inner $top
-rect metal1 $ring_top $outer $top $top
-rect metal1 $outer $outer $top $inner
-rect metal1 $outer $ring_top $top $top
-set cut_low 0.295
-set cut_high 0.465
-set cut_far_low [expr {$span - $cut_high}]
-set cut_far_high [expr {$span - $cut_low}]
-rect mcon $cut_low $cut_low $cut_high $cut_far_high
-rect mcon $cut_far_low $cut_low $cut_far_high $cut_far_high
-rect mcon $cut_low $cut_low $cut_far_high $cut_high
-rect mcon $cut_low $cut_far_low $cut_far_high $cut_far_high
+frame metal1 $outer $inner
+frame mcon 0.295 0.465
 
 # emitter straps
 # Straps are 0.8 um wide and run in the channels between emitter plates (plate 1.825 to 4.875).

@@ -2,17 +2,17 @@
 
 rein-centroid is a Kuijk bandgap reference for a SKY130 power-management chip. It gives a VREF of about 1.24 V to the chip's LDO and buck error amplifiers and its brown-out comparator, and a 2.5 uA PTAT bias current. It runs from 1.6 to 2.0 V over -40 to 125 C and has no trim, so its untrimmed accuracy comes from layout and area: the 8:1 PNP pair sits in a common-centroid 5x5 array, the 22:22:2 resistor string in a mirror-symmetric ABBA row, and the amplifier's input pair in a cross-coupled quad of 500 um2 a side.
 
-The design is at the first-cut stage. Every leaf block exists as transistors and the whole circuit works at the three corners on the schematic. The core is not drawn yet, so no figure below comes from an extracted layout.
+These three blocks, which set the accuracy, are drawn in Magic and every bench simulates them from their extracted layouts. The amplifier, the PTAT mirror and the start-up circuit are still schematics with estimated wire loads.
 
 ```
         VDD ──┬──────────────┬───────────────────┬──────────────┐
               │              │                   │              │
          [amplifier]    [ptat_mirror]        [startup]          │
-   va ─┐  degenerated    10 units of M_out   sense inverter,    │
-   vb ─┤  PMOS load,     into IPTAT          replica-limited    │
-[input_quad] cascodes,          │            kick on g, EN      │
-   dp, dn    Cc, M_out ── g ────┴───────────────────┘          IPTAT
-              │
+   va ─┐  PMOS mirror    10 units of M_out   sense inverter,    │
+   vb ─┤  load, tail,    into IPTAT; 2 into  replica-limited    │
+[input_quad] cascodes,   nbias, 16 kHz       kick on g, EN      │
+   dp, dn    Cc, M_out   low-pass to tail    kick2, kickb      IPTAT
+              │   └── g ────────┴───────────────────┘
              VREF ─────────────── 6 pF MIM + next stage
               │
         [res_array]  R2a 22 units to va (vtap 9 units above va), R2b 22 units to vb, R1 2 units vb to vc
@@ -29,66 +29,112 @@ The design is at the first-cut stage. Every leaf block exists as transistors and
 | vref | output | about 1.24 V into a MOS gate and a 6 pF cap_mim_m3_1 filter |
 | iptat | output | 2.5 uA at 27 C, sourced from VDD |
 
+## How it works
+
+The amplifier forces va and vb, the tops of the two PNP branches, to the same voltage, so R1 carries VT ln 8 / R1 and VREF is Vbe1 + 11 VT ln 8. Its second stage is M_out, a PMOS from VDD whose only load is the core. Copies of M_out's unit give IPTAT and, through an NMOS diode and a 1 MOhm, 10 pF low-pass, the first stage's tail, so the tail is PTAT and the pair's gm and the loop's crossover hold over temperature. The low-pass keeps the loop through the tail (a tail copied from g pulls g further the same way) well under a gain of one.
+
+At power-up a sense inverter watches VREF. Below about 0.9 V it raises kick2 and lowers kickb: a long NMOS stack then pulls current from a replica of M_out that a switch ties to g, so M_out starts with a bounded current and VREF rises from below. While kick2 is high it also shorts the tail's low-pass, so the tail bias comes up with the core, and kickb holds the tail itself open, so the first stage can't fight the kick. While EN is low, g and the load's diode node are held at VDD and VREF is discharged.
+
 ## Results
 
-All figures come from the schematic, in one `signoff run signoff/rein_centroid.toml` (the CI run of this commit). Each is the worst over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -40 C, high R and C) and ff_hot (ff, 2.0 V, 125 C, low R and C) unless a corner is named.
+All figures come from one `signoff run signoff/rein_centroid.toml`, the CI run of this commit, with the PNP array, the resistor array and the input quad extracted from their layouts and the other three blocks as schematics. Each is the worst over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -40 C, high R and C) and ff_hot (ff, 2.0 V, 125 C, low R and C) unless a corner is named.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| VREF, typical | 1.215 to 1.265 V | 1.2422 V | tt | met |
-| IPTAT, typical | 2.25 to 2.75 uA | 2.455 uA | tt | met |
-| Supply current, typical | at most 40 uA | 4.63 uA | tt | met |
-| VREF from nominal, each corner | within 2% | -0.65% | ff_hot | met |
-| Mean plus three sigma, 30 samples | within 2.5% | 1.40% | ss_cold at 27 C, 1.8 V | met |
-| Box temperature coefficient | at most 60 ppm/C | 32.7 ppm/C | ff_hot | met |
-| PSRR at 10 kHz | at least 40 dB | 45.0 dB | ff_hot | met |
-| Phase margin | at least 50 deg | 63.9 deg | ff_hot | met |
-| Start-up after a 10 us ramp, -40 and 125 C | at most 50 us | 34.0 us | ss_cold at 125 C | met |
-| Re-enable after 10 us of disable | at most 50 us | 30.0 us | ss_cold | met |
-| Temperature coefficient (stretch) | at most 30 ppm/C | 32.7 ppm/C | ff_hot | missed |
-| Noise, 10 Hz to 100 kHz (stretch) | at most 200 uVrms | 515 uVrms | ff_hot | missed |
+| VREF, typical | 1.215 to 1.265 V | 1.24177 V | tt | met |
+| IPTAT, typical | 2.25 to 2.75 uA | 2.453 uA | tt | met |
+| Supply current, typical | at most 40 uA | 5.15 uA | tt | met |
+| VREF from nominal, each corner | within 2% | -0.51% | ff_hot | met |
+| Mean plus three sigma, 30 samples | within 2.5% | 1.46% | ss_cold at 27 C, 1.8 V | met |
+| Box temperature coefficient | at most 60 ppm/C | 24.2 ppm/C | ff_hot | met |
+| PSRR at 10 kHz | at least 40 dB | 47.0 dB | ss_cold | met |
+| Phase margin | at least 50 deg | 60.6 deg | ff_hot | met |
+| Start-up after a 10 us ramp, -40 and 125 C | at most 50 us | 35.0 us | ss_cold at 125 C | met |
+| Re-enable after 10 us of disable | at most 50 us | 31.1 us | ss_cold | met |
+| Temperature coefficient (stretch) | at most 30 ppm/C | 24.2 ppm/C | ff_hot | met |
+| Noise, 10 Hz to 100 kHz, from .noise (stretch) | at most 200 uVrms | 507 uVrms | ff_hot | missed |
 | Model against transistors | at most 3 mV | | | not built |
 | Yield at 1.6 V, model | at least 90% | | | not built |
 
-The project adds its own rows: the amplifier's input offset sigma (0.328 mV at tt against the 0.36 mV budget, stretch), start-up and re-enable over 10 mismatch seeds at ss_cold (at most 20.6 us and 39.7 us), and the shutdown state just before EN rises (VREF under 0.5 mV, g within 20 uV of VDD, 27 nA of supply current at ff_hot). doc/datasheet.md has the curves, and doc/design_review.rst the review of the plan.
+The project adds its own rows, from the same run and with the same netlists:
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| PSRR at 10 kHz, ss, 1.6 V, 125 C (psrr_hot) | at least 40 dB | 47.8 dB | ss_cold at 125 C |
+| Tail loop's gain under one (tail_margin) | at least 6 dB | 10.0 dB | ff_hot |
+| Phase margin of the loop through Cc (miller_margin) | at least 45 deg | 55.4 deg | ff_hot |
+| Release from the latched start (latch_recovery) | at most 100 us | 45.7 us | ss_cold |
+| Start-up over 10 mismatch seeds (startup_seeds) | at most 50 us | 28.8 us | ss_cold |
+| Re-enable over 10 mismatch seeds (enable_seeds) | at most 50 us | 32.1 us | ss_cold |
+| VREF, g's drop from VDD and supply current while disabled | 20 mV, 20 mV, 0.1 uA | 0.35 mV, 0.18 mV, 0.040 uA | ff_hot |
+| Amplifier input offset, one sigma (stretch) | at most 0.36 mV | 0.389 mV | tt, missed |
+
+Each drawn block also signs off on its own (`signoff run signoff/CELL.toml`, SIGNOFF PASS in the same CI run): zero DRC errors in Magic and KLayout, an LVS match, and one row read from its extracted netlist.
+
+| Block | Size | Wiring capacitance | Row | Figure, worst corner |
+|---|---|---|---|---|
+| pnp_array | 32.5 x 32.5 um | 15.0 fF | delta Vbe at 8:1 against VT ln 8, within 2% | 1.57% |
+| res_array | 57.2 x 252.2 um | 75.2 fF | R2a/R1 and R2b/R1 against 11, within 0.5% | below 1e-9 % |
+| input_quad | 46.1 x 53.6 um | 86.2 fF | dp against dn capacitance, within 2% | 0.015% |
+
+doc/datasheet.md has the characteristics at each corner and the curves, doc/design_review.rst the reviews, and doc/failures.md the design failures met on the way.
+
+### Crossings, run once outside CI
+
+`make crossings` runs the operating, psrr, loop, tail_loop, miller_loop, startup, enable and latch benches at crossings that the corners don't cover, with the core extracted. Every row's limit held at all of them. The worst figures were:
+
+| Crossing | PSRR | Phase margin | Tail margin | Start-up | Re-enable | Latch release |
+|---|---|---|---|---|---|---|
+| ss, 1.6 V, -40 C, low R and C | 52.0 dB | 64.9 deg | 9.4 dB | 26.1 us | 18.9 us | 32.0 us |
+| ff, 2.0 V, 125 C, high R and C | 47.0 dB | 70.2 deg | 13.4 dB | 24.2 us | 26.1 us | 57.5 us |
+| sf, 1.6 V, -40 C, high R and C | 46.5 dB | 72.8 deg | 14.3 dB | 36.7 us | 35.1 us | 64.7 us |
+| fs, 1.6 V, -40 C, high R and C | 46.6 dB | 69.8 deg | 11.9 dB | 35.7 us | 26.4 us | 47.7 us |
+| ss_cold at 2.0 V | 46.7 dB | 72.1 deg | 13.8 dB | 24.4 us | 23.3 us | 38.0 us |
+| ff_hot at 1.6 V | 48.3 dB | 59.8 deg | 9.7 dB | 20.6 us | 20.4 us | 41.9 us |
+
+The PSRR column includes each crossing at 125 C, and the start-up column -40 and 125 C. A separate run of the loop bench at ff_hot with 1.6 and 2.0 V at 27, 85 and 125 C (`signoff sim ... loop --corner ff_hot --at vdd=1.6,2.0 --at temp=27,85,125`) gave phase margins of 59.4 to 60.6 degrees.
+
+### Simulator tolerances
+
+Every simulation uses reltol 1e-5, abstol 1e-14 and vntol 1e-8, set once in the configurations' [spice] options. `make convergence` reruns the operating and tempco benches at the three corners ten times tighter and prints both. With the core extracted, neither VREF at 27 C nor the temperature coefficient moved at the printed resolution (1 uV and 0.0001 ppm/C) at any corner; at ff_hot, for example, VREF at 27 C is 1.240215 V and the coefficient 24.1688 ppm/C both ways.
 
 ## Using the project
 
-Two commands do everything on a fresh machine:
-
 ```
-make run     # the typical benches: operating point (VREF, IPTAT, supply current), tempco, psrr, loop, noise
-make test    # the tests
+make test       # the pytest tests of the netlists
+make layout     # the drawn core, build/layout/CELL.gds from layout/CELL.tcl
+make run        # the typical benches at tt: operating point, tempco, psrr, loop, noise
+make signoff    # signoff run signoff/rein_centroid.toml: every bench, corner and mismatch sample
 ```
 
-`make run` prints each bench's figures and the rows they meet at tt. The project needs these tools, which the machine provides: ngspice, the SkyWater sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff run signoff/rein_centroid.toml` (or `make signoff`) runs every bench at every corner and mismatch sample and judges each row. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs these tools, which the machine provides: ngspice, Magic, netgen and KLayout, the SkyWater sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command, which runs DRC, LVS and extraction of the drawn blocks, every bench at every corner, and the planted faults. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
-`.ci/run` installs what it needs (make and patch from Debian, pytest, numpy and scipy from PyPI), runs `make test`, runs `signoff run` on every configuration in signoff/, and prints signoff/pending. On an 8-core machine the sign-off run takes about 65 s and the whole CI run, in a fresh clone, about 75 s.
+`.ci/run` installs what it needs (make and patch from Debian, pytest, numpy and scipy from PyPI), stops if one of the tools above or the PDK is missing, builds the netlists and the layouts, runs `make test`, runs `signoff run` on every configuration in signoff/, and prints signoff/pending. On an 8-core machine the whole CI run, in a fresh clone, takes about 4 minutes.
 
-`make plots` reruns the tempco and start-up benches at the three corners and redraws the datasheet's PNG curves with doc/plots.py.
+`make plots` reruns the tempco and start-up benches at the three corners and redraws the datasheet's curves with doc/plots.py, which needs matplotlib. `make layout-plots` redraws the PNGs of the drawn blocks. `make convergence` and `make crossings` are the two runs described above.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | cells/ | one leaf block a file, and the top level rein_centroid.sp. res_array.sp is generated by gen_res_array.py; the others are hand-written |
+| layout/ | one Magic Tcl script a drawn block, and png.py for their pictures; the scripts read the kit's device generators |
 | benches/ | ngspice testbenches; nominal.sp holds the recorded nominal VREF and load.sp the next-stage load |
-| signoff/ | the configuration, the unchanged copy of the locked limits, and pending |
+| signoff/ | the models configuration, one analog configuration a drawn block, the unchanged copy of the locked limits, pending, and crossings/, used only by `make crossings` |
 | tests/ | pytest tests of the netlists; tests/faults/ holds the planted-bug patches |
-| doc/ | datasheet, design review, design failures, curves |
+| doc/ | datasheet, design review, design failures, curves and layout pictures |
 
-The layout/ and model/ folders come with the drawn core and the behavioural model.
+GDS, .mag and extraction output are built into build/ and never committed. The model/ folder comes with the behavioural model.
 
 ## Changes to the plan
 
-A few block ports differ from the plan, each for a reason found on the way (doc/failures.md has the stories):
+A few block ports differ from the plan, each for a reason found on the way:
 
 - res_array has a sixth port, vtap, a tap on R2a 9 units above va. It biases the amplifier's cascode gates, because a cascode bias derived from g closed a fast positive loop through Cc.
-- The amplifier's first-stage tail is a res_high_po resistor, and ptat_mirror has lost its nbias output. A tail mirrored from M_out closed a positive loop through the slow load diode. This departs from the specification's description, in which the PTAT mirror also biases the first stage, and it stands in signoff/pending for that reason.
-- The top level also holds rein_centroid_open, the same circuit with the amplifier's output on its own port, so the loop bench can break the loop between the amplifier and the rest of the VREF net. The feed-forward capacitors across R2a and R2b sit in the top level.
+- The first stage is biased by the PTAT mirror as the specification describes, but through a low-pass: ptat_mirror has the ports g kick nbias iptat, and the amplifier's load has no degeneration, because a degenerated load left a latched state with VREF at the rail. It took three attempts, recorded in doc/failures.md.
+- The amplifier also takes kickb and en, and the start-up circuit gives out kick2 and kickb, so the first stage is off while the start-up kicks and its load is off while disabled.
+- The top level also holds rein_centroid_open, the same circuit with each of the amplifier's three loops on a pair of ports (M_out's drain, the Miller capacitor's top plate and the tail gates), so a bench can break one of them. The feed-forward capacitors across R2a and R2b sit in the top level.
 
 ## Open items
 
-signoff/pending lists everything not built or not met: the behavioural model with its two rows (model agreement and yield) and its tests, the drawn core (three layouts with their kind-analog configurations, and the nominal VREF taken from the extracted layout), a second circuit fault that moves a figure of the model, a layout fault, and the departure in the first-stage bias. The two stretch rows (temperature coefficient at ff_hot and noise) are printed as missed.
-
-Runs made once outside CI, on the schematic, at the crossings that the ranges allow: ss at -40 C with 2.0 V and ff at 125 C with 1.6 V (operating, startup and enable benches). All held their rows there. At ff, -40 C and 1.6 V the start-up releases with a core error of only 1.1 mV, about three sigma of offset, during the ramp. Passive corners against transistor corners (ss with low R and C, ff with high) were not run. At -40 C the start-up overshoots the final VREF by about 30 mV for a few microseconds (doc/startup.png) before it settles.
+signoff/pending lists everything not built or not met: the behavioural model with its two rows (model agreement and yield) and its tests, and the second circuit fault, which must move a figure of the model. The noise stretch row and the project's offset stretch row are printed as missed. At ff_hot and 125 C VREF overshoots its final value by 7.1% after the kick lets go; the datasheet gives the overshoot at each corner.
