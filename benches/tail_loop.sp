@@ -28,7 +28,6 @@ if abs(vref_op - vref_nominal) lt 0.1*vref_nominal
   ac dec 40 1 100meg
   let loop_db = db(v(nbias)/v(nbamp))
   meas ac peak_db max loop_db
-  meas ac peak_hz when loop_db=peak_db
   let tail_margin_db = -peak_db
   echo "tail_margin_db = $&tail_margin_db"
 else

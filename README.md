@@ -69,7 +69,7 @@ The project adds its own rows, from the same run and with the same netlists:
 | VREF, g's drop from VDD and supply current while disabled | 20 mV, 20 mV, 0.1 uA | 0.35 mV, 0.18 mV, 0.040 uA | ff_hot |
 | Amplifier input offset, one sigma (stretch) | at most 0.36 mV | 0.389 mV | tt, missed |
 
-Each drawn block also signs off on its own (`signoff run signoff/CELL.toml`, SIGNOFF PASS in the same CI run): zero DRC errors in Magic and KLayout, an LVS match, and one row read from its extracted netlist.
+Each drawn block also signs off on its own (`signoff run signoff/CELL.toml`, SIGNOFF PASS in the same CI run): zero DRC errors in Magic and KLayout, an LVS match, and one row read from its extracted netlist. Three points of the drawing fall short of the plan and are stated here. The e1 lead of the PNP array leaves the centre between the e8 units, over their vss collector and base rings but over no e8 emitter. The resistor array's straps share one width and layer, but span 1, 3 or 5 unit pitches, because the ABBA order fixes which units each string joins. In the input quad, dp and dn run alike except where the two diagonals cross, where dp rises on metal2 and dn passes over it on metal4.
 
 | Block | Size | Wiring capacitance | Row | Figure, worst corner |
 |---|---|---|---|---|
@@ -96,7 +96,7 @@ The PSRR column includes each crossing at 125 C, and the start-up column -40 and
 
 ### Simulator tolerances
 
-Every simulation uses reltol 1e-5, abstol 1e-14 and vntol 1e-8, set once in the configurations' [spice] options. `make convergence` reruns the operating and tempco benches at the three corners ten times tighter and prints both. With the core extracted, neither VREF at 27 C nor the temperature coefficient moved at the printed resolution (1 uV and 0.0001 ppm/C) at any corner; at ff_hot, for example, VREF at 27 C is 1.240215 V and the coefficient 24.1688 ppm/C both ways.
+Every simulation uses reltol 1e-5, abstol 1e-14 and vntol 1e-8, set once in the configurations' [spice] options. `make convergence` reruns the operating and tempco benches at the three corners ten times tighter and prints both. With the core extracted, neither VREF at 27 C nor the temperature coefficient moved at the printed resolution (1 uV and 0.0001 ppm/C) at any corner; at ff_hot, for example, VREF at 27 C is 1.240215 V and the coefficient 24.1688 ppm/C both ways. The ss_cold sweep has one kink near 85 C, 0.16 mV in the curve's second difference, at both tolerances. It follows the start-up's replica node, which floats while the kick is off, not the tolerances, and it is too small to see in the datasheet's curve.
 
 ## Using the project
 
@@ -109,7 +109,7 @@ make signoff    # signoff run signoff/rein_centroid.toml: every bench, corner an
 
 The project needs these tools, which the machine provides: ngspice, Magic, netgen and KLayout, the SkyWater sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command, which runs DRC, LVS and extraction of the drawn blocks, every bench at every corner, and the planted faults. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
-`.ci/run` installs what it needs (make and patch from Debian, pytest, numpy and scipy from PyPI), stops if one of the tools above or the PDK is missing, builds the netlists and the layouts, runs `make test`, runs `signoff run` on every configuration in signoff/, and prints signoff/pending. On an 8-core machine the whole CI run, in a fresh clone, takes about 4 minutes.
+`.ci/run` installs what it needs (make and patch from Debian, pytest, numpy and scipy from PyPI), stops if one of the tools above or the PDK is missing, builds the netlists and the layouts, runs `make test`, runs `signoff run` on every configuration in signoff/, and prints signoff/pending. On an 8-core machine the whole CI run, in a fresh clone, takes about 80 s.
 
 `make plots` reruns the tempco and start-up benches at the three corners and redraws the datasheet's curves with doc/plots.py, which needs matplotlib. `make layout-plots` redraws the PNGs of the drawn blocks. `make convergence` and `make crossings` are the two runs described above.
 
