@@ -32,7 +32,7 @@ doc/%.png: build/layout/%.gds layout/png.py
 	GDS=$< PNG=$@ klayout -zz -r layout/png.py
 
 # the typical corner, one bench after another
-run: netlists
+run: netlists layout
 	@for bench in $(TYPICAL); do \
 		signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
 	done
@@ -40,7 +40,7 @@ run: netlists
 test: netlists
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	signoff run $(CONFIG)
 
 pending:
@@ -78,7 +78,7 @@ clean:
 
 # datasheet curves, from fresh runs at the three corners; each sim empties its own folder,
 # so the waveforms are copied out after every run
-plots: netlists
+plots: netlists layout
 	@rm -rf build/plots
 	@for corner in tt ss_cold ff_hot; do \
 		for bench in tempco startup; do \

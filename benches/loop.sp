@@ -15,9 +15,7 @@ Vinj vref vamp dc 0 ac 1
 Iinj 0 vref dc 0 ac 0
 Xload vref iptat 0 next_stage
 
-.nodeset v(vref)={vref_nominal} v(xdut.va)=0.6 v(xdut.vb)=0.6 v(xdut.g)={vdd-0.7}
-+ v(xdut.xamp.d2)={vdd-0.7} v(xdut.dp)=0.35 v(xdut.dn)=0.35 v(xdut.tail)=0.2
-+ v(xdut.kick)=0 v(xdut.kickb)={vdd}
+.include nodeset_open.sp
 
 .control
 save v(vref) v(vamp) i(vinj)

@@ -14,9 +14,7 @@ Xdut vdd 0 en vref vref vref nbias nbamp iptat rein_centroid_open
 Vinj nbamp nbias dc 0 ac 1
 Xload vref iptat 0 next_stage
 
-.nodeset v(vref)={vref_nominal} v(xdut.va)=0.6 v(xdut.vb)=0.6 v(xdut.g)={vdd-0.7}
-+ v(xdut.xamp.d2)={vdd-0.7} v(xdut.dp)=0.35 v(xdut.dn)=0.35 v(xdut.tail)=0.2
-+ v(xdut.kick)=0 v(xdut.kickb)={vdd}
+.include nodeset_open.sp
 
 .control
 save v(vref) v(nbias) v(nbamp)

@@ -12,9 +12,7 @@ Xdut vdd 0 en vref iptat rein_centroid
 Xload vref iptat 0 next_stage
 
 * start the sweep on the operating branch; the start-up keeps the zero state out of reach
-.nodeset v(vref)={vref_nominal} v(xdut.xopen.va)=0.6 v(xdut.xopen.vb)=0.6 v(xdut.xopen.g)={vdd-0.7}
-+ v(xdut.xopen.xamp.d2)={vdd-0.7} v(xdut.xopen.dp)=0.35 v(xdut.xopen.dn)=0.35 v(xdut.xopen.tail)=0.2
-+ v(xdut.xopen.kick)=0 v(xdut.xopen.kickb)={vdd} v(xdut.nbias)=0.55 v(xdut.xopen.xstart.k)={vdd-0.3}
+.include nodeset.sp
 
 .control
 save v(vref)

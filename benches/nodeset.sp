@@ -1,0 +1,5 @@
+* Operating-point guesses for benches that instantiate rein_centroid as xdut. Without the
+* start-up's nodes the solver can settle at the start-up trip (VREF near 0.8 V) at ss_cold.
+.nodeset v(vref)={vref_nominal} v(xdut.xopen.va)=0.6 v(xdut.xopen.vb)=0.6 v(xdut.xopen.g)={vdd-0.7}
++ v(xdut.xopen.xamp.d2)={vdd-0.7} v(xdut.xopen.dp)=0.35 v(xdut.xopen.dn)=0.35 v(xdut.xopen.tail)=0.2
++ v(xdut.xopen.kick)=0 v(xdut.xopen.kickb)={vdd} v(xdut.nbias)=0.55 v(xdut.xopen.xstart.k)={vdd-0.3}
