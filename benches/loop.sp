@@ -29,10 +29,13 @@ if abs(vref_op - vref_nominal) lt 0.1*vref_nominal
   let tv = -v(vamp)/v(vref)
 
   * current injection
+  * i(vinj) is the injected current's share into the amplifier side and 1 - i(vinj) its
+  * share into the load, both leaving vref, so their ratio takes no minus sign. With one,
+  * the formula reads a loop gain of -5 to -10 dB on a passive network.
   alter vinj acmag=0
   alter iinj acmag=1
   ac dec 40 10 100meg
-  let ti = -i(vinj)/(1 - i(vinj))
+  let ti = i(vinj)/(1 - i(vinj))
 
   let loop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
   let loop_db = db(loop)
@@ -42,6 +45,25 @@ if abs(vref_op - vref_nominal) lt 0.1*vref_nominal
   meas ac dc_gain_db find loop_db at=10
   let pm_deg = 180 + phase_at_ugb
   echo "pm_deg = $&pm_deg"
+
+  * gain margin: the gain where the phase first passes -180 degrees, or any larger gain past
+  * it. The mask is checked first, because a failed meas keeps its old value.
+  let past_180 = loop_deg lt -180
+  if vecmax(past_180) gt 0
+    meas ac gain_at_180 find loop_db when loop_deg=-180 cross=1
+    let gain_past_180 = loop_db*past_180 - 1000*(1 - past_180)
+    let worst_gain = vecmax(gain_past_180)
+    if gain_at_180 gt worst_gain
+      let worst_gain = gain_at_180
+    end
+    let gain_margin_db = -worst_gain
+    echo "gain_margin_db = $&gain_margin_db"
+  else
+    echo "loop: phase never passes -180 deg, gain margin withheld"
+  end
+
+  * datasheet curve
+  wrdata loop_curve.txt loop_db loop_deg
 else
   echo "loop: vref is more than 10% from nominal, figure withheld"
 end

@@ -33,7 +33,8 @@ if abs(vref_op - vref_nominal) lt 0.1*vref_nominal
   alter vinj acmag=0
   alter iinj acmag=1
   ac dec 40 10 100meg
-  let ti = -i(vinj)/(1 - i(vinj))
+  * both shares of the injected current leave vcc, so the ratio takes no minus sign
+  let ti = i(vinj)/(1 - i(vinj))
 
   let loop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
   let loop_db = db(loop)

@@ -16,6 +16,12 @@ XMTS ts kickb vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20
 XMC1 g ncas dp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ short, so 1/gm at the Miller node stays low
 XMC2 d2 ncas dn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matches XMC1
 
+* The cascode gates sit on vtap, which carries 0.43 of any swing on VREF. Through XMC1 and
+* Cc the output follows it in phase, a positive feed-forward that held the main loop's gain
+* margin near 7 dB and its phase margin at ff_hot under 50 degrees. XCN rolls it off. It also
+* slows va through R2a during start-up, which is why it is no larger.
+XCN ncas vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15  $ 0.47 pF, a pole near 370 kHz against vtap's 0.9 MOhm; 20 x 20 gave 55 deg at ff_hot but 54 us start-up at sf and -40 C
+
 * load, two 24/12 in series a side (576 um2), with no degeneration. A degenerated load left
 * a latched state with g low; here the tail copy, squeezed by its own headroom, stays within
 * what one side can carry.
