@@ -41,7 +41,8 @@ sky130::sky130_fd_pr__nfet_01v8_lvt_draw $dummy
 load input_quad
 box values 0 0 0 0
 set pitch_x 11.43
-set pitch_y 26.57
+set half [expr {[dict get $device w] / 2.0}]
+set pitch_y [expr {2 * $half + 1.57}]
 set columns [list [expr {-1.5 * $pitch_x}] [expr {-0.5 * $pitch_x}] [expr {0.5 * $pitch_x}] [expr {1.5 * $pitch_x}]]
 set rows [list [expr {0.5 * $pitch_y}] [expr {-0.5 * $pitch_y}]]
 set cells {input_quad_dummy input_quad_device input_quad_device input_quad_dummy}
@@ -55,7 +56,7 @@ foreach y $rows {
     }
 }
 
-# Source/drain strips run 12.5 um either side of a row's centre. The inner
+# Source/drain strips run w/2 either side of a row's centre. The inner
 # strips are sources (tail), the outer ones drains: A0 and B1 on the left,
 # B0 and A1 on the right. Gate strips face the row boundary at y = +-0.51.
 set top [lindex $rows 0]
@@ -68,25 +69,25 @@ set gate 0.51
 # generator leaves notches at its corners; strips and gates join the frame.
 foreach y $rows {
     foreach x [list [lindex $columns 0] [lindex $columns 3]] {
-        rect metal1 [expr {$x - 5.83}] [expr {$y - 13.4}] [expr {$x - 5.03}] [expr {$y + 13.4}]
-        rect metal1 [expr {$x + 5.03}] [expr {$y - 13.4}] [expr {$x + 5.83}] [expr {$y + 13.4}]
-        rect metal1 [expr {$x - 5.83}] [expr {$y + 12.66}] [expr {$x + 5.83}] [expr {$y + 13.4}]
-        rect metal1 [expr {$x - 5.83}] [expr {$y - 13.4}] [expr {$x + 5.83}] [expr {$y - 12.66}]
+        rect metal1 [expr {$x - 5.83}] [expr {$y - $half - 0.9}] [expr {$x - 5.03}] [expr {$y + $half + 0.9}]
+        rect metal1 [expr {$x + 5.03}] [expr {$y - $half - 0.9}] [expr {$x + 5.83}] [expr {$y + $half + 0.9}]
+        rect metal1 [expr {$x - 5.83}] [expr {$y + $half + 0.16}] [expr {$x + 5.83}] [expr {$y + $half + 0.9}]
+        rect metal1 [expr {$x - 5.83}] [expr {$y - $half - 0.9}] [expr {$x + 5.83}] [expr {$y - $half - 0.16}]
     }
 }
 
 # tail: both source strips of both rows under one metal2 spine
 foreach y $rows {
-    strap -$source [expr {$y - 12.4}] [expr {$y + 12.4}]
-    strap $source [expr {$y - 12.4}] [expr {$y + 12.4}]
+    strap -$source [expr {$y - $half + 0.1}] [expr {$y + $half - 0.1}]
+    strap $source [expr {$y - $half + 0.1}] [expr {$y + $half - 0.1}]
 }
-rect metal2 -0.71 [expr {$bottom - 12.45}] 0.71 [expr {$top + 12.45}]
+rect metal2 -0.71 [expr {$bottom - $half + 0.05}] 0.71 [expr {$top + $half - 0.05}]
 
 # drain straps; B0's stops short of the dp crossing
-strap -$drain [expr {$top - 12.4}] [expr {$top + 12.4}]
-strap -$drain [expr {$bottom - 12.4}] [expr {$bottom + 12.4}]
-strap $drain [expr {$bottom - 12.4}] [expr {$bottom + 12.4}]
-strap $drain 1.9 [expr {$top + 12.4}]
+strap -$drain [expr {$top - $half + 0.1}] [expr {$top + $half - 0.1}]
+strap -$drain [expr {$bottom - $half + 0.1}] [expr {$bottom + $half - 0.1}]
+strap $drain [expr {$bottom - $half + 0.1}] [expr {$bottom + $half - 0.1}]
+strap $drain 1.9 [expr {$top + $half - 0.1}]
 
 # drain tracks, dp above the row boundary and dn below
 rect metal3 [expr {-$drain - 0.19}] 1.05 [expr {$drain + 0.19}] 1.45
@@ -96,7 +97,7 @@ stack -$drain -1.25
 
 # The diagonals must cross once. dp rises from A1 on metal2 while dn comes
 # down from B0 over it on metal4, so only these 4 um differ between the nets.
-rect metal2 [expr {$drain - 0.14}] [expr {$bottom + 12.45}] [expr {$drain + 0.14}] 1.39
+rect metal2 [expr {$drain - 0.14}] [expr {$bottom + $half - 0.05}] [expr {$drain + 0.14}] 1.39
 stack $drain 1.25
 stack $drain 2.1 via3
 rect metal3 [expr {$drain - 0.19}] 1.94 [expr {$drain + 0.19}] 2.6
@@ -123,7 +124,7 @@ pin va metal3 -5.5 $gate
 pin vb metal3 5.5 -$gate
 pin dp metal3 -5.5 1.25
 pin dn metal3 5.5 -1.25
-pin tail metal2 0 [expr {$top + 6}]
+pin tail metal2 0 $top
 pin vss metal1 [expr {[lindex $columns 0] - 5.43}] $top
 
 gds write build/layout/input_quad.gds

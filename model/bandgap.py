@@ -1,0 +1,273 @@
+"""Behavioural model of the Kuijk core: VREF(T) from the Vbe curves, the resistors and the
+amplifier's offset, its output noise, and the yield Monte Carlo.
+
+The amplifier holds va - vb at its offset Vos. With I1 in R2a and the 1x PNP, and I8 in R2b,
+R1 and the 8x PNP:
+
+    VREF = va + I1 R2a = vb + I8 R2b
+    va   = Vbe1(I1)
+    vb   = va - Vos = Vbe8(I8) + I8 R1
+    Vbe(I) = Vbe(Ibias) + n VT ln(I / Ibias)
+
+With equal resistors, ideal diodes and no offset this is the textbook
+VREF = Vbe1 + (R2/R1) VT ln 8 = Vbe8 + (1 + R2/R1) VT ln 8.
+"""
+
+from dataclasses import dataclass
+
+import numpy as np
+from scipy import stats
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+KELVIN = 273.15
+
+
+def thermal_voltage(temp_c):
+    return BOLTZMANN * (np.asarray(temp_c, dtype=float) + KELVIN) / CHARGE
+
+
+@dataclass(frozen=True)
+class Core:
+    """Block-bench values on one temperature grid; every field but temp_c is per temperature."""
+
+    temp_c: np.ndarray
+    bias_current: np.ndarray
+    vbe1: np.ndarray
+    vbe8: np.ndarray
+    ideality1: np.ndarray
+    ideality8: np.ndarray
+    r2a: np.ndarray
+    r2b: np.ndarray
+    r1: np.ndarray
+    offset: np.ndarray
+
+    @classmethod
+    def from_parameters(cls, values, offset=True):
+        """offset=False leaves the amplifier out, for the first pass that sets its bench."""
+        fields = {name: np.asarray(values[name], dtype=float)
+                  for name in ("bias_current", "vbe1", "vbe8", "ideality1", "ideality8",
+                               "r2a", "r2b", "r1", "offset")}
+        if not offset:
+            fields["offset"] = np.zeros_like(fields["offset"])
+        return cls(temp_c=np.asarray(values["temperature"], dtype=float), **fields)
+
+
+@dataclass(frozen=True)
+class Solution:
+    vref: np.ndarray
+    va: np.ndarray
+    vb: np.ndarray
+    i1: np.ndarray
+    i8: np.ndarray
+
+
+def vbe(table, ideality, bias_current, current, vt):
+    return table + ideality * vt * np.log(current / bias_current)
+
+
+def solve(core, offset=None, r2a=None, r2b=None, r1=None, vbe1=None, vbe8=None,
+          series=(0.0, 0.0, 0.0), iterations=40):
+    """Solves the core at every temperature. Any argument may carry extra leading axes (draws).
+
+    series holds voltages in series with R2a, R2b and R1, for noise gains.
+    """
+    vt = thermal_voltage(core.temp_c)
+    offset = core.offset if offset is None else offset
+    r2a = core.r2a if r2a is None else r2a
+    r2b = core.r2b if r2b is None else r2b
+    r1 = core.r1 if r1 is None else r1
+    vbe1 = core.vbe1 if vbe1 is None else vbe1
+    vbe8 = core.vbe8 if vbe8 is None else vbe8
+    e2a, e2b, e1 = series
+
+    def currents(i8):
+        return (i8 * r2b + e2b - e2a - offset) / r2a
+
+    # Newton on I8 from the ideal answer, where both branches carry delta Vbe over R1
+    i8 = np.broadcast_to((vbe1 - vbe8) / r1, np.broadcast(vbe1, vbe8, r1, offset, r2a, r2b).shape).copy()
+    for _ in range(iterations):
+        i1 = currents(i8)
+        if np.any(i1 <= 0) or np.any(i8 <= 0):
+            raise ValueError("the core has no operating point with positive branch currents")
+        error = (vbe(vbe1, core.ideality1, core.bias_current, i1, vt) - offset
+                 - vbe(vbe8, core.ideality8, core.bias_current, i8, vt) - i8 * r1 - e1)
+        slope = core.ideality1 * vt * (r2b / r2a) / i1 - core.ideality8 * vt / i8 - r1
+        step = error / slope
+        i8 = i8 - step
+        if np.all(np.abs(step) <= 1e-12 * np.abs(i8)):
+            break
+    else:
+        raise ValueError("the core's Newton iteration did not converge")
+
+    i1 = currents(i8)
+    va = vbe(vbe1, core.ideality1, core.bias_current, i1, vt)
+    vb = va - offset
+    return Solution(vref=vb + i8 * r2b + e2b, va=va, vb=vb, i1=i1, i8=i8)
+
+
+# noise
+
+@dataclass(frozen=True)
+class Noise:
+    """Input densities (V/rtHz) on one frequency grid, at the corner's temperature."""
+
+    frequency: np.ndarray
+    amplifier: np.ndarray
+    vbe1: np.ndarray
+    vbe8: np.ndarray
+
+    @classmethod
+    def from_parameters(cls, values):
+        return cls(*(np.asarray(values[name], dtype=float) for name in
+                     ("noise_frequency", "noise_amplifier", "noise_vbe1", "noise_vbe8")))
+
+
+def gains(core, index):
+    """dVREF/dsource at one temperature, for the offset, each Vbe and the series voltages."""
+    point = Core(**{name: np.atleast_1d(getattr(core, name)[index]) for name in core.__dataclass_fields__})
+    base = solve(point).vref[0]
+    step = 1e-6
+
+    def moved(**change):
+        return (solve(point, **change).vref[0] - base) / step
+
+    return {
+        "amplifier": moved(offset=point.offset + step),
+        "vbe1": moved(vbe1=point.vbe1 + step),
+        "vbe8": moved(vbe8=point.vbe8 + step),
+        "r2a": moved(series=(step, 0.0, 0.0)),
+        "r2b": moved(series=(0.0, step, 0.0)),
+        "r1": moved(series=(0.0, 0.0, step)),
+    }
+
+
+def output_noise(core, noise, temp_c):
+    """Output density (V/rtHz) on the noise grid: every source times its gain, added in power.
+
+    The resistors add their thermal noise 4kTR. The loop's own roll-off is left out.
+    """
+    index = int(np.argmin(np.abs(core.temp_c - temp_c)))
+    gain = gains(core, index)
+    thermal = 4 * BOLTZMANN * (core.temp_c[index] + KELVIN)
+    power = (gain["amplifier"] ** 2 * noise.amplifier ** 2
+             + gain["vbe1"] ** 2 * noise.vbe1 ** 2
+             + gain["vbe8"] ** 2 * noise.vbe8 ** 2
+             + gain["r2a"] ** 2 * thermal * core.r2a[index]
+             + gain["r2b"] ** 2 * thermal * core.r2b[index]
+             + gain["r1"] ** 2 * thermal * core.r1[index])
+    return np.sqrt(power)
+
+
+def integrated_noise(frequency, density, low=10.0, high=100e3):
+    """rms over low to high, by the trapezoid rule on the density's power."""
+    if frequency[0] > low * (1 + 1e-9) or frequency[-1] < high * (1 - 1e-9):
+        raise ValueError(f"the noise grid does not span {low:g} to {high:g} Hz")
+    inside = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
+    return float(np.sqrt(np.trapezoid(density[inside] ** 2, frequency[inside])))
+
+
+# yield
+
+@dataclass(frozen=True)
+class Mismatch:
+    """One-sigma spreads from many instances of each block, one mismatch draw each."""
+
+    temp_c: np.ndarray
+    vbe1: np.ndarray
+    vbe8: np.ndarray
+    offset: np.ndarray
+    unit: float
+
+    @classmethod
+    def from_parameters(cls, values):
+        return cls(np.asarray(values["sigma_temperature"], dtype=float),
+                   np.asarray(values["sigma_vbe1"], dtype=float),
+                   np.asarray(values["sigma_vbe8"], dtype=float),
+                   np.asarray(values["sigma_offset"], dtype=float),
+                   float(values["sigma_unit"]))
+
+    def at(self, name, temp_c):
+        return np.interp(temp_c, self.temp_c, getattr(self, name))
+
+
+UNITS = {"r2a": 22, "r2b": 22, "r1": 2}
+
+
+def monte_carlo(core, mismatch, draws, seed, noise_rms=0.0):
+    """VREF(T) of each draw, shape (draws, temperatures).
+
+    A draw is one part: its devices keep their mismatch over temperature, so each takes one
+    normal number and the sigma of each temperature. The resistors are drawn unit by unit,
+    which gives the ratio errors of the 22:22:2 string. The output noise adds one sample.
+    """
+    generator = np.random.default_rng(seed)
+    temp = core.temp_c
+
+    def spread(name):
+        return generator.standard_normal((draws, 1)) * mismatch.at(name, temp)
+
+    vbe1 = core.vbe1 + spread("vbe1")
+    vbe8 = core.vbe8 + spread("vbe8")
+    offset = core.offset + spread("offset")
+    resistors = {}
+    for name, count in UNITS.items():
+        units = 1 + mismatch.unit * generator.standard_normal((draws, count))
+        resistors[name] = getattr(core, name) * units.mean(axis=1, keepdims=True)
+    vref = solve(core, offset=offset, vbe1=vbe1, vbe8=vbe8, **resistors).vref
+    return vref + noise_rms * generator.standard_normal((draws, 1))
+
+
+def within(vref, nominal, band_pct=2.0):
+    """True for each draw that stays within the band at every temperature."""
+    return np.all(np.abs(vref - nominal) <= band_pct / 100 * nominal, axis=-1)
+
+
+def yield_pct(vref, nominal, band_pct=2.0):
+    return 100.0 * float(np.mean(within(vref, nominal, band_pct)))
+
+
+def yield_bounds(passed, draws, confidence=0.95):
+    """Clopper-Pearson interval of a yield, in percent, from passed draws out of draws."""
+    tail = (1 - confidence) / 2
+    low = stats.beta.ppf(tail, passed, draws - passed + 1) if passed > 0 else 0.0
+    high = stats.beta.ppf(1 - tail, passed + 1, draws - passed) if passed < draws else 1.0
+    return 100.0 * float(low), 100.0 * float(high)
+
+
+def share_within(vref, nominal, band_pct=2.0):
+    """Percentage of draws within the band, at each temperature."""
+    return 100.0 * np.mean(np.abs(vref - nominal) <= band_pct / 100 * nominal, axis=0)
+
+
+# worst-case picks
+
+def largest_difference(first, second):
+    """Largest |first - second| over a curve, and the index where it falls."""
+    difference = np.abs(np.asarray(first, dtype=float) - np.asarray(second, dtype=float))
+    index = int(np.argmax(difference))
+    return float(difference[index]), index
+
+
+def lowest(values):
+    """Index of the lowest value, such as the temperature or corner with the least yield."""
+    return int(np.argmin(np.asarray(values, dtype=float)))
+
+
+def worst_corner(figures, lower_is_worse=True):
+    """Name of the worst corner in a dict of corner -> figure."""
+    names = list(figures)
+    values = [figures[name] for name in names]
+    return names[lowest(values) if lower_is_worse else int(np.argmax(values))]
+
+
+def signed_worst(deviation):
+    """For each draw (row), the deviation of largest magnitude over temperature, with its sign."""
+    deviation = np.atleast_2d(np.asarray(deviation, dtype=float))
+    index = np.argmax(np.abs(deviation), axis=1)
+    return deviation[np.arange(deviation.shape[0]), index]
+
+
+def worst_draw(deviation):
+    """Index of the draw that strays farthest from nominal at any temperature."""
+    return int(np.argmax(np.abs(signed_worst(deviation))))

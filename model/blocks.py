@@ -1,0 +1,324 @@
+"""Block benches that give the model its parameters, run in ngspice at the sign-off corner.
+
+Each deck includes the corner's header and the cells' netlist from signoff (extracted where a
+block is drawn) and one or more fixtures from benches/model/. The instance lines are typed out
+here, because the mismatch decks repeat a fixture many times.
+"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from . import bandgap, parameters
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches"
+PNP_FIXTURE = [BENCHES / "model" / "pnp_fixture.sp"]
+RES_FIXTURE = [BENCHES / "model" / "res_fixture.sp"]
+AMPLIFIER_FIXTURE = [BENCHES / "model" / "amplifier_fixture.sp", BENCHES / "load.sp"]
+TEMPERATURES = np.arange(-40.0, 126.0, 5.0)
+SIGMA_TEMPERATURES = np.array([-40.0, 15.0, 70.0, 125.0])
+NOISE_SWEEP = "dec 10 10 100k"
+SINK_CURRENT = 0.25e-6          # res_fixture's sinks
+INSTANCES = {"pnp": 64, "res": 64, "amplifier": 40}
+
+# ngspice sets up a mismatch deck in a time that grows faster than the square of its devices,
+# so the amplifier's instances are split over decks of this many, each with its own seed.
+AMPLIFIER_DECK = 10
+
+
+class BenchError(Exception):
+    pass
+
+
+class Corner:
+    """What signoff gives a command: the header, the cells and the corner's supply."""
+
+    def __init__(self, folder, header, netlist, vdd, temp, seed=""):
+        self.folder = Path(folder)
+        self.header = Path(header)
+        self.netlist = Path(netlist)
+        self.vdd = float(vdd)
+        self.temp = float(temp)
+        self.seed = seed
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise BenchError(f"{path} is missing")
+
+    @classmethod
+    def from_environment(cls):
+        names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+        missing = [name for name in names if not os.environ.get(name)]
+        if missing:
+            raise BenchError(f"not run by signoff: {', '.join(missing)} not set")
+        return cls(*(os.environ[name] for name in names), seed=os.environ.get("SIGNOFF_SEED", ""))
+
+    def mismatch(self):
+        return bool(re.search(r"^\.param\s+MC_MM_SWITCH\s*=\s*1\s*$", self.header.read_text(), re.M))
+
+    def nominal_header(self):
+        """The header with mismatch off, for the decks that give the mean values."""
+        text = self.header.read_text()
+        switched, count = re.subn(r"^\.param\s+MC_MM_SWITCH\s*=\s*[01]\s*$", ".param MC_MM_SWITCH=0",
+                                  text, flags=re.M)
+        if count != 1:
+            raise BenchError(f"{self.header}: expected one '.param MC_MM_SWITCH' line, found {count}")
+        path = self.folder / "header_nominal.spice"
+        path.write_text(switched)
+        return path
+
+
+def pwl(temperatures, values):
+    points = ", ".join(f"{t:g}, {v:.9g}" for t, v in zip(temperatures, values))
+    return f"pwl(temper, {points})"
+
+
+def run(corner, name, body, control, header=None, fixtures=(), seed=None):
+    """Writes NAME.sp, runs ngspice on it in the corner's folder and returns its log.
+
+    A seed line goes ahead of the header, because ngspice keeps the first seed it reads.
+    """
+    includes = [header or corner.header, corner.netlist] + list(fixtures)
+    deck = "\n".join([f"* model block bench: {name}"]
+                     + ([f".option seed={seed}"] if seed is not None else [])
+                     + [f".include {path}" for path in includes]
+                     + [body, ".control", "set wr_singlescale", "set wr_vecnames", control,
+                        ".endc", ".end", ""])
+    path = corner.folder / f"{name}.sp"
+    path.write_text(deck)
+    return _ngspice(path)
+
+
+def _ngspice(path):
+    name = path.stem
+    folder = path.parent
+    log = folder / f"{name}.log"
+    with open(log, "w") as output:
+        try:
+            result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
+                                    stdout=output, stderr=subprocess.STDOUT)
+        except FileNotFoundError:
+            raise BenchError("ngspice is not installed")
+    text = log.read_text()
+    if result.returncode != 0 or re.search(r"^\s*Error|aborted|doAnalyses", text, re.M | re.I):
+        tail = "\n".join(text.splitlines()[-15:])
+        raise BenchError(f"{name}: ngspice failed (exit {result.returncode}); see {log}\n{tail}")
+    return text
+
+
+def table(corner, filename, rows=None):
+    """A wrdata file written with a single scale: the column names and the columns."""
+    path = corner.folder / filename
+    if not path.is_file():
+        raise BenchError(f"{path} was not written")
+    with open(path) as handle:
+        names = handle.readline().split()
+    data = np.atleast_2d(np.loadtxt(path, skiprows=1))
+    if rows is not None and data.shape[0] != rows:
+        raise BenchError(f"{path}: {data.shape[0]} rows, expected {rows}")
+    if not np.all(np.isfinite(data)):
+        raise BenchError(f"{path}: a value is not a number")
+    return names, data
+
+
+def dc_sweep(temperatures):
+    step = temperatures[1] - temperatures[0]
+    return f"dc temp {temperatures[0]:g} {temperatures[-1]:g} {step:g}"
+
+
+# resistor array
+
+def resistors(corner, header):
+    body = "\n".join(["Vref vref 0 1.24", "X1 vref va vb vc 0 res_fixture"])
+    control = "\n".join(["save v(vref) v(va) v(vb) v(vc)", dc_sweep(TEMPERATURES),
+                         "wrdata res.txt v(vref) v(va) v(vb) v(vc)"])
+    run(corner, "res", body, control, header, RES_FIXTURE)
+    _, data = table(corner, "res.txt", len(TEMPERATURES))
+    vref, va, vb, vc = data[:, 1:5].T
+    return {"r2a": (vref - va) / SINK_CURRENT,
+            "r2b": (vref - vb) / SINK_CURRENT,
+            "r1": (vb - vc) / SINK_CURRENT}
+
+
+def resistor_mismatch(corner):
+    """Sigma of one unit, from every string of every instance: n (ln R - mean)^2 has mean sigma^2."""
+    count = INSTANCES["res"]
+    body = ["Vref vref 0 1.24"] + [f"X{k} vref va{k} vb{k} vc{k} 0 res_fixture" for k in range(count)]
+    nodes = " ".join(f"v(va{k}) v(vb{k}) v(vc{k})" for k in range(count))
+    control = "\n".join([f"save v(vref) {nodes}", "op", f"wrdata res_mismatch.txt {nodes}"])
+    run(corner, "res_mismatch", "\n".join(body), control, fixtures=RES_FIXTURE)
+    _, data = table(corner, "res_mismatch.txt", 1)
+    va, vb, vc = data[0, 1:].reshape(count, 3).T
+    strings = {"r2a": (1.24 - va), "r2b": (1.24 - vb), "r1": (vb - vc)}
+    total = 0.0
+    for name, drop in strings.items():
+        logs = np.log(drop)
+        total += bandgap.UNITS[name] * np.sum((logs - logs.mean()) ** 2)
+    return float(np.sqrt(total / (len(strings) * (count - 1))))
+
+
+# PNP array
+
+def pnp(corner, header, bias):
+    """Vbe of both emitters at the bias current and at twice it, and their noise."""
+    body = "\n".join([f"Vsupply vdd 0 dc {corner.vdd} ac 1",
+                      f"Bbias ibias 0 V = {pwl(TEMPERATURES, bias * 1e6)}",
+                      "Bdouble idouble 0 V = 2*v(ibias)",
+                      "X1 e1 e8 ibias vdd 0 pnp_fixture",
+                      "X2 e1d e8d idouble vdd 0 pnp_fixture"])
+    # a save line would leave .noise with nothing to keep, so it comes after the noise runs
+    control = "\n".join([
+        f"noise v(e1) vsupply {NOISE_SWEEP}", "setplot noise1", "wrdata pnp_noise1.txt onoise_spectrum",
+        f"noise v(e8) vsupply {NOISE_SWEEP}", "setplot noise3", "wrdata pnp_noise8.txt onoise_spectrum",
+        "save v(e1) v(e8) v(e1d) v(e8d)",
+        dc_sweep(TEMPERATURES), "wrdata pnp.txt v(e1) v(e8) v(e1d) v(e8d)"])
+    run(corner, "pnp", body, control, header, PNP_FIXTURE)
+    _, data = table(corner, "pnp.txt", len(TEMPERATURES))
+    e1, e8, e1d, e8d = data[:, 1:5].T
+    vt = bandgap.thermal_voltage(TEMPERATURES)
+    _, noise1 = table(corner, "pnp_noise1.txt")
+    _, noise8 = table(corner, "pnp_noise8.txt")
+    return {"vbe1": e1, "vbe8": e8,
+            "ideality1": (e1d - e1) / (vt * np.log(2)), "ideality8": (e8d - e8) / (vt * np.log(2)),
+            "noise_frequency": noise1[:, 0], "noise_vbe1": noise1[:, 1], "noise_vbe8": noise8[:, 1]}
+
+
+def pnp_mismatch(corner, bias):
+    count = INSTANCES["pnp"]
+    current = np.interp(SIGMA_TEMPERATURES, TEMPERATURES, bias) * 1e6
+    body = [f"Vsupply vdd 0 {corner.vdd}", f"Bbias ibias 0 V = {pwl(SIGMA_TEMPERATURES, current)}"]
+    body += [f"X{k} e1_{k} e8_{k} ibias vdd 0 pnp_fixture" for k in range(count)]
+    nodes = " ".join(f"v(e1_{k}) v(e8_{k})" for k in range(count))
+    control = "\n".join([f"save {nodes}", dc_sweep(SIGMA_TEMPERATURES),
+                         f"wrdata pnp_mismatch.txt {nodes}"])
+    run(corner, "pnp_mismatch", "\n".join(body), control, fixtures=PNP_FIXTURE)
+    _, data = table(corner, "pnp_mismatch.txt", len(SIGMA_TEMPERATURES))
+    pairs = data[:, 1:].reshape(len(SIGMA_TEMPERATURES), count, 2)
+    return {"sigma_vbe1": pairs[:, :, 0].std(axis=1, ddof=1),
+            "sigma_vbe8": pairs[:, :, 1].std(axis=1, ddof=1)}
+
+
+# amplifier with the input quad, its bias and its load
+
+NODESET = ("v({x}.g)={g} v({x}.xamp.d2)={g} v({x}.dp)=0.35 v({x}.dn)=0.35 v({x}.tail)=0.2 "
+           "v({x}.kick)=0 v({x}.kickb)={vdd} v({x}.nbias)=0.55 v({x}.xstart.k)={k} v({vref})={vref_value}")
+
+
+def _amplifier_body(corner, point, count):
+    body = [f"Vsupply vdd 0 dc {corner.vdd} ac 1", "Ren vdd en 1k",
+            f"Bva va 0 V = {pwl(TEMPERATURES, point.va)}",
+            f"Bdrop drop 0 V = {pwl(TEMPERATURES, point.vref - point.vb)}",
+            f"Bicore icore 0 V = {pwl(TEMPERATURES, (point.i1 + point.i8) * 1e6)}"]
+    for k in range(count):
+        body.append(f"X{k} va vb{k} vref{k} drop icore iptat{k} en vdd 0 amplifier_fixture")
+        nodeset = NODESET.format(x=f"x{k}", g=corner.vdd - 0.7, vdd=corner.vdd, k=corner.vdd - 0.3,
+                                 vref=f"vref{k}", vref_value=float(np.mean(point.vref)))
+        body.append(f".nodeset {nodeset}")
+    return "\n".join(body)
+
+
+def amplifier(corner, header, point):
+    """Systematic offset over temperature and input noise at the corner's temperature.
+
+    The fixture follows its input with a gain of one, so the noise at vref is the input noise.
+    """
+    body = _amplifier_body(corner, point, 1)
+    control = "\n".join([
+        f"noise v(vref0) vsupply {NOISE_SWEEP}", "setplot noise1", "wrdata amplifier_noise.txt onoise_spectrum",
+        "save v(va) v(vb0) v(vref0)",
+        dc_sweep(TEMPERATURES), "wrdata amplifier.txt v(va) v(vb0) v(vref0)"])
+    run(corner, "amplifier", body, control, header, AMPLIFIER_FIXTURE)
+    _, data = table(corner, "amplifier.txt", len(TEMPERATURES))
+    va, vb, vref = data[:, 1:4].T
+    _check_follows(vref, point.vref, "amplifier")
+    _, noise = table(corner, "amplifier_noise.txt")
+    return {"offset": va - vb, "noise_amplifier": noise[:, 1]}
+
+
+def amplifier_mismatch(corner, point):
+    offsets = []
+    for deck in range(INSTANCES["amplifier"] // AMPLIFIER_DECK):
+        name = f"amplifier_mismatch{deck}"
+        body = _amplifier_body(corner, point, AMPLIFIER_DECK)
+        nodes = " ".join(f"v(vb{k}) v(vref{k})" for k in range(AMPLIFIER_DECK))
+        control = "\n".join([f"save v(va) {nodes}", dc_sweep(SIGMA_TEMPERATURES),
+                             f"wrdata {name}.txt v(va) {nodes}"])
+        run(corner, name, body, control, fixtures=AMPLIFIER_FIXTURE, seed=deck_seed(corner, deck))
+        _, data = table(corner, f"{name}.txt", len(SIGMA_TEMPERATURES))
+        pairs = data[:, 2:].reshape(len(SIGMA_TEMPERATURES), AMPLIFIER_DECK, 2)
+        expected = np.interp(SIGMA_TEMPERATURES, TEMPERATURES, point.vref)
+        _check_follows(pairs[:, :, 1], expected[:, None], name)
+        offsets.append(data[:, 1:2] - pairs[:, :, 0])
+    if any(np.array_equal(first, second) for index, first in enumerate(offsets) for second in offsets[:index]):
+        raise BenchError("two amplifier mismatch decks gave the same draws; their seeds did not take")
+    return {"sigma_offset": np.hstack(offsets).std(axis=1, ddof=1)}
+
+
+def deck_seed(corner, deck):
+    """A seed for each mismatch deck, fixed by the sample's own seed."""
+    return 1000 * int(corner.seed) + deck
+
+
+def _check_follows(vref, expected, name):
+    """A fixture that fell into its start-up state or rail sits far from the core's VREF."""
+    if np.max(np.abs(vref - expected)) > 0.05:
+        raise BenchError(f"{name}: the fixture's vref is more than 50 mV from the core's; "
+                         "it is not on its operating point")
+
+
+# the whole circuit
+
+def whole_circuit(corner):
+    """VREF(T) of the transistors, from the tempco bench as signoff runs it, at the same corner."""
+    lines = (BENCHES / "tempco.sp").read_text().splitlines()
+    deck = ["* model: whole circuit, from benches/tempco.sp",
+            f".include {corner.header}", f".include {corner.netlist}"]
+    for line in lines[1:]:
+        words = line.split()
+        if words and words[0].lower() == ".include":
+            line = f".include {(BENCHES / words[1]).resolve()}"
+        deck.append(line)
+    path = corner.folder / "whole_circuit.sp"
+    path.write_text("\n".join(deck) + "\n")
+    _ngspice(path)
+    data = np.loadtxt(corner.folder / "vref_temp.txt")
+    if data.ndim != 2 or data.shape[1] < 2 or not np.all(np.isfinite(data)):
+        raise BenchError(f"{corner.folder / 'vref_temp.txt'} is not a temperature sweep")
+    return data[:, 0], data[:, 1]
+
+
+# all of it
+
+def parameters_for(corner, path, mismatch):
+    """Runs the block benches in order and writes the parameter file.
+
+    The resistors give the bias for the PNP bench (VT ln 8 / R1). A first pass of the model
+    without offset then gives the amplifier fixture its va, VREF and core current.
+    """
+    header = corner.nominal_header()
+    values = {"vdd": corner.vdd, "temperature": TEMPERATURES}
+    values.update(resistors(corner, header))
+    bias = bandgap.thermal_voltage(TEMPERATURES) * np.log(8) / values["r1"]
+    values["bias_current"] = bias
+    values.update(pnp(corner, header, bias))
+    values["offset"] = np.zeros_like(TEMPERATURES)
+    point = bandgap.solve(bandgap.Core.from_parameters(values, offset=False))
+    values.update(amplifier(corner, header, point))
+
+    if mismatch:
+        if not corner.mismatch():
+            raise BenchError("the yield needs mismatch, but the header has MC_MM_SWITCH off "
+                             "(run it as a sample)")
+        values["mismatch_instances"] = min(INSTANCES.values())
+        values["sigma_temperature"] = SIGMA_TEMPERATURES
+        values.update(pnp_mismatch(corner, bias))
+        values["sigma_unit"] = resistor_mismatch(corner)
+        values.update(amplifier_mismatch(corner, point))
+
+    order = list(parameters.CORE) + (list(parameters.MISMATCH) if mismatch else [])
+    parameters.write(path, {name: values[name] for name in order},
+                     comment=f"rein-centroid model parameters from the block benches in {corner.folder}")
+    return path
