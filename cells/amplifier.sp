@@ -1,5 +1,5 @@
 * amplifier: cascoded NMOS first stage with PMOS mirror load, PMOS output device M_out
-.subckt amplifier dp dn tail g vref vcc ncas nbias kickb en vdd vss
+.subckt amplifier dp dn tail g vref vcc vtap nbias kickb en vdd vss
 
 * tail, three copies of the nbias diode: 1.5 uA at 27 C, PTAT, so the pair's gm and the
 * loop's crossover hold over temperature
@@ -16,11 +16,24 @@ XMTS ts kickb vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20
 XMC1 g ncas dp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ short, so 1/gm at the Miller node stays low
 XMC2 d2 ncas dn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matches XMC1
 
-* The cascode gates sit on vtap, which carries 0.43 of any swing on VREF. Through XMC1 and
-* Cc the output follows it in phase, a positive feed-forward that held the main loop's gain
-* margin near 7 dB and its phase margin at ff_hot under 50 degrees. XCN rolls it off. It also
-* slows va through R2a during start-up, which is why it is no larger.
-XCN ncas vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15  $ 0.47 pF, a pole near 370 kHz against vtap's 0.9 MOhm; 20 x 20 gave 55 deg at ff_hot but 54 us start-up at sf and -40 C
+* The cascode gates sit behind a low-pass from vtap, which carries 0.43 of any swing on VREF.
+* Unfiltered, XMC1 and Cc let the output follow it in phase, a positive feed-forward that cut
+* the main loop's effective Miller capacitance and its phase margin at ff. The series resistor
+* keeps XCN off vtap itself. Filtering ncas raises the loop's effective Miller capacitance, so
+* Cc is smaller to keep the crossover, and with it start-up and re-enable, near where they were.
+XRN1 vtap nn1 vss sky130_fd_pr__res_high_po w=0.35 l=180  $ twelve units, 2 MOhm
+XRN2 nn1 nn2 vss sky130_fd_pr__res_high_po w=0.35 l=180
+XRN3 nn2 nn3 vss sky130_fd_pr__res_high_po w=0.35 l=180
+XRN4 nn3 nn4 vss sky130_fd_pr__res_high_po w=0.35 l=180
+XRN5 nn4 nn5 vss sky130_fd_pr__res_high_po w=0.35 l=180
+XRN6 nn5 nn6 vss sky130_fd_pr__res_high_po w=0.35 l=180
+XRN7 nn6 nn7 vss sky130_fd_pr__res_high_po w=0.35 l=180
+XRN8 nn7 nn8 vss sky130_fd_pr__res_high_po w=0.35 l=180
+XRN9 nn8 nn9 vss sky130_fd_pr__res_high_po w=0.35 l=180
+XRN10 nn9 nn10 vss sky130_fd_pr__res_high_po w=0.35 l=180
+XRN11 nn10 nn11 vss sky130_fd_pr__res_high_po w=0.35 l=180
+XRN12 nn11 ncas vss sky130_fd_pr__res_high_po w=0.35 l=180
+XCN ncas vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15  $ 0.47 pF, a pole near 120 kHz with vtap's 0.9 MOhm and the 2 MOhm; 1 MOhm gave 3 deg less at ff_hot
 
 * load, two 24/12 in series a side (576 um2), with no degeneration. A degenerated load left
 * a latched state with g low; here the tail copy, squeezed by its own headroom, stays within
@@ -39,9 +52,9 @@ XMPD d2 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=1 ad=0.16 as=0.16 pd=1.68 ps
 XMO1 vref g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit of every PTAT copy, 0.24 uA at 27 C
 XMO2 vref g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ second unit, one per core branch
 
-* indirect Miller capacitor into the cascode source, for a 30 to 50 kHz crossover.
+* indirect Miller capacitor into the cascode source, for a 60 to 110 kHz crossover.
 * g carries no added capacitance, because the output pole falls as g grows.
-XCC vcc dp sky130_fd_pr__cap_mim_m3_1 w=45 l=45  $ 4 pF
+XCC vcc dp sky130_fd_pr__cap_mim_m3_1 w=38 l=38  $ 2.9 pF; 40 x 40 took re-enable at sf and -40 C to 52 us
 
 * estimated wire loads
 Cw_g g vss 20f

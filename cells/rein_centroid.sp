@@ -17,9 +17,9 @@ Xstart vref g kick kickb en vdd vss startup
 * feed-forward across R2a and R2b. A pole-zero pair cancels when CF/(CF + Cnode) equals the
 * node's divider ratio (0.042 at va, 0.119 at vb) with about 2.3 pF of pair gate per node.
 * CFB sits above that point for phase lead at ff and 125 C; it also couples the start-up
-* ramp into vb, which is why it is no larger.
+* ramp into vb and delays the kick's release, which is why it is no larger.
 XCFA vref va sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ 49 um2, about 0.1 pF
-XCFB vref vb sky130_fd_pr__cap_mim_m3_1 w=15 l=15  $ 225 um2, about 0.47 pF
+XCFB vref vb sky130_fd_pr__cap_mim_m3_1 w=18 l=18  $ 324 um2, about 0.67 pF; 15 x 15 left ff at 1.6 V near 50 deg
 
 * estimated wire loads between the blocks
 Cw_vref vref vss 40f

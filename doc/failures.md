@@ -1,6 +1,6 @@
 # Design failures
 
-Each note gives what failed, why, and what was changed. The notes up to the first landing were met on the schematic. From the note on the starved resistor tail on, the figures come with the PNP array, the resistor array and the input quad extracted, unless a note says schematic or names the design review's own build of the circuit. The figures come from the project's benches and from one-off decks run while designing (a pulse into vref, g forced to ground, a probe on the tail bias, a 1 ms supply ramp), which are not kept in the project.
+Each note gives what failed, why, and what was changed. The notes up to the first landing were met on the schematic. From the note on the starved resistor tail on, the figures come with the PNP array, the resistor array and the input quad extracted, unless a note says schematic or names the design review's own build of the circuit. The figures come from the project's benches and from one-off decks run while designing (a pulse into vref, g forced to ground, a probe on the tail bias, a 1 ms supply ramp), which are not kept in the project. Phase margins and Miller margins in the notes before "Loop benches with the wrong sign of the current injection" were read with that wrong sign and are too high; the note gives the corrected figures.
 
 ## Regular PMOS left no headroom
 
@@ -97,3 +97,29 @@ A single lvt switch (1/0.5) between g and the replica leaked 12 nA into g at ff 
 ## Settling measured against a stale name
 
 In the first start-up bench a measure named vref replaced the node vector vref, so an oscillating run reported settle_us = 0. The mean is now measured as vref_final.
+
+## Loop benches with the wrong sign of the current injection
+
+The loop and miller_loop benches combined Middlebrook's voltage and current injections with the current ratio taken as -i(vinj)/(1 - i(vinj)). Both shares of the injected current leave the probe's node, so the ratio takes no minus sign. The wrong sign showed up in the datasheet's loop curve: past the first -180 degree crossing the gain rose again to -1.5 to -2 dB near 800 kHz, which a passive network can't do. On a known three-pole loop the old formula reads 55.6 degrees of phase margin where the loop has 29.8. With the sign corrected, the design of the previous landing had 49.1 degrees at ff_hot against the 50 degree row, and a Miller margin of 44.1 degrees at ss_cold against 45. Both rows had been passed on a wrong figure. The review's row W5, whose own build read 48 to 51 degrees at ff, was nearer the truth than our benches.
+
+tests/test_loop_measure.py now runs each bench's measuring lines on a known loop (tests/cases/loop_known.sp and miller_known.sp) and checks the phase margin, the gain margin and the Miller margin against the exact answer to 0.2 degrees and 0.1 dB; the old sign fails both.
+
+## Cascode gates that carried VREF
+
+The cascode gates sat on vtap, which carries 0.43 of any swing on VREF. Through XMC1 and Cc the output then follows that swing in phase, a positive feed-forward that cut the loop's effective Miller capacitance and its phase margin at ff. With the gates held still in a scratch run, the margin at ff_hot rose to 74 degrees, which located the path. A first fix, 0.47 pF from the gates to vss (XCN, a pole near 370 kHz against vtap's 0.9 MOhm), gave 52.6 degrees at ff_hot but 49.9 degrees at ff, 1.6 V and 27 C, and a larger capacitor slowed the start-up at sf and -40 C to 54 us. The gates now sit behind 2 MOhm of res_high_po with XCN, a pole near 120 kHz. Quiet gates raise the effective Miller capacitance, so Cc went from 4 to 2.9 pF to keep the crossover and the start-up, and CFB from 0.47 to 0.67 pF for phase lead at ff. The phase margin is now 57.8 degrees at ff_hot and at least 52.7 degrees at every crossing of `make crossings`, and the gain margin 17 dB or more.
+
+## The behavioural model
+
+These came up while the model, its block benches and its tests were built. The figures come from the model's command benches on the extracted core.
+
+### Mismatch deck that took a minute and a half
+
+The yield's amplifier deck first held all 40 fixture instances. ngspice spent 75 s setting it up, against 2.5 s for 10 instances and 13 s for 20, because with mismatch on every device gets a model of its own and the set-up time grows faster than the square of the device count. The 40 instances now run as four decks of 10, each with its own seed (1000 times the sample's seed, plus the deck's number). A yield run takes about 15 s.
+
+### Seed given after the header
+
+In a trial run outside signoff, a seed line placed after the corner's header left the mismatch draws unchanged: ngspice keeps the first seed it reads. The deck's seed line now comes before the header, and the yield command stops if two decks return the same offsets, so a seed that does not take can't pass as four independent decks.
+
+### Offset gain taken as twelve
+
+The model's first test expected a 1 mV offset to move VREF by 1 + R2/R1 = 12 mV. The model gave 13.0 mV, and the model was right. Each PNP's re = VT/I (96 kOhm at 27 C) sits in series with R1 and with R2, so the gain is (1 + re/R2)(1 + (R2 + re)/R1), which is 13.03 for the ideal core of the test. The test now derives that figure, and the same factor sets how far each string's error moves VREF.
