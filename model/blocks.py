@@ -23,7 +23,7 @@ TEMPERATURES = np.arange(-40.0, 126.0, 5.0)
 SIGMA_TEMPERATURES = np.array([-40.0, 15.0, 70.0, 125.0])
 NOISE_SWEEP = "dec 10 10 100k"
 SINK_CURRENT = 0.25e-6          # res_fixture's sinks
-INSTANCES = {"pnp": 64, "res": 64, "amplifier": 40}
+INSTANCES = {"pnp": 64, "res": 64, "amplifier": 80}
 
 # ngspice sets up a mismatch deck in a time that grows faster than the square of its devices,
 # so the amplifier's instances are split over decks of this many, each with its own seed.
