@@ -76,15 +76,13 @@ crossings: netlists layout
 clean:
 	rm -rf build
 
-# datasheet curves, from fresh runs at the three corners; each sim empties its own folder,
-# so the waveforms are copied out after every run
+# datasheet curves, from fresh runs at the three corners: the benches without mismatch, then
+# the model's yield on its two seeds
+PLOT_BENCHES := startup psrr loop noise model
+JOBS ?= 4
+
 plots: netlists layout
 	@rm -rf build/plots
-	@for corner in tt ss_cold ff_hot; do \
-		for bench in tempco startup; do \
-			signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 >/dev/null || exit 1; \
-			mkdir -p build/plots/$$bench; \
-			cp -r build/signoff/rein_centroid.sim.$$bench/spec/$$bench/* build/plots/$$bench/; \
-		done; \
-	done
+	signoff sim $(CONFIG) $(PLOT_BENCHES) --samples 0 -j $(JOBS) --out build/plots/runs >build/plots.log
+	signoff sim $(CONFIG) yield -j $(JOBS) --out build/plots/yield >>build/plots.log
 	$(PYTHON) doc/plots.py

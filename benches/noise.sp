@@ -23,6 +23,10 @@ if abs(vref_op - vref_nominal) lt 0.1*vref_nominal
   setplot noise2
   let vn_uvrms = onoise_total*1e6
   echo "vn_uvrms = $&vn_uvrms"
+
+  * datasheet curve, from the spectrum in the first noise plot
+  setplot noise1
+  wrdata noise_curve.txt onoise_spectrum
 else
   echo "noise: vref is more than 10% from nominal, figure withheld"
 end

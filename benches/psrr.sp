@@ -26,6 +26,9 @@ if abs(vref_op - vref_nominal) lt 0.1*vref_nominal
   let rejection = -db(v(vref)/v(vdd))
   meas ac psrr_db find rejection at=10k
   echo "psrr_db = $&psrr_db"
+
+  * datasheet curve
+  wrdata psrr_curve.txt rejection
 else
   echo "psrr: vref is more than 10% from nominal, figure withheld"
 end

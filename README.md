@@ -2,7 +2,7 @@
 
 rein-centroid is a Kuijk bandgap reference for a SKY130 power-management chip. It gives a VREF of about 1.24 V to the chip's LDO and buck error amplifiers and its brown-out comparator, and a 2.5 uA PTAT bias current. It runs from 1.6 to 2.0 V over -40 to 125 C and has no trim, so its untrimmed accuracy comes from layout and area: the 8:1 PNP pair sits in a common-centroid 5x5 array, the 22:22:2 resistor string in a mirror-symmetric ABBA row, and the amplifier's input pair in a cross-coupled quad of 500 um2 a side.
 
-These three blocks, which set the accuracy, are drawn in Magic and every bench simulates them from their extracted layouts. The amplifier, the PTAT mirror and the start-up circuit are still schematics with estimated wire loads.
+These three blocks, which set the accuracy, are drawn in Magic and every bench simulates them from their extracted layouts. The amplifier, the PTAT mirror and the start-up circuit are still schematics with estimated wire loads. A Python behavioural model, built from block benches on the same netlists, follows the transistors' VREF(T) to 0.08 mV and gives the yield over thousands of drawn parts.
 
 ```
         VDD ──┬──────────────┬───────────────────┬──────────────┐
@@ -31,43 +31,60 @@ These three blocks, which set the accuracy, are drawn in Magic and every bench s
 
 ## How it works
 
-The amplifier forces va and vb, the tops of the two PNP branches, to the same voltage, so R1 carries VT ln 8 / R1 and VREF is Vbe1 + 11 VT ln 8. Its second stage is M_out, a PMOS from VDD whose only load is the core. Copies of M_out's unit give IPTAT and, through an NMOS diode and a 1 MOhm, 10 pF low-pass, the first stage's tail, so the tail is PTAT and the pair's gm and the loop's crossover hold over temperature. The low-pass keeps the loop through the tail (a tail copied from g pulls g further the same way) well under a gain of one.
+The amplifier forces va and vb, the tops of the two PNP branches, to the same voltage, so R1 carries VT ln 8 / R1 and VREF is Vbe1 + 11 VT ln 8. Its second stage is M_out, a PMOS from VDD whose only load is the core. Copies of M_out's unit give IPTAT and, through an NMOS diode and a 1 MOhm, 10 pF low-pass, the first stage's tail, so the tail is PTAT and the pair's gm and the loop's crossover hold over temperature. The low-pass keeps the loop through the tail (a tail copied from g pulls g further the same way) well under a gain of one. The cascode gates take their bias from vtap, a tap on R2a, through a 2 MOhm, 0.47 pF low-pass, because vtap carries 0.43 of any swing on VREF back into the output in phase.
 
 At power-up a sense inverter watches VREF. Below about 0.9 V it raises kick2 and lowers kickb: a long NMOS stack then pulls current from a replica of M_out that a switch ties to g, so M_out starts with a bounded current and VREF rises from below. While kick2 is high it also shorts the tail's low-pass, so the tail bias comes up with the core, and kickb holds the tail itself open, so the first stage can't fight the kick. While EN is low, g and the load's diode node are held at VDD and VREF is discharged.
 
+## The behavioural model
+
+model/ is a Python model of VREF(T) with numpy and scipy. For each temperature it solves the core's equations (VREF = va + I1 R2a = vb + I8 R2b, va = Vbe1(I1), vb = va - Vos = Vbe8(I8) + I8 R1, with Vbe following n VT ln I) from parameters that block benches measure at the sign-off corner, on the extracted layouts where a block is drawn:
+
+| Block bench | Fixture | Parameters |
+|---|---|---|
+| PNP array | benches/model/pnp_fixture.sp | Vbe of the 1x unit and of the 8x group at VT ln 8 / R1 and at twice it, from -40 to 125 C; noise densities |
+| resistor array | benches/model/res_fixture.sp | R2a, R2b and R1 from -40 to 125 C |
+| amplifier, input quad, PTAT mirror and start-up | benches/model/amplifier_fixture.sp | offset over temperature around a core of controlled sources set by the model's first pass; input noise density |
+
+The blocks write plain text (model/parameters.py: one `name [unit] = values` line each). A missing, empty or garbled file, an unknown unit, a list of the wrong length or a value outside its physical range stops the model with a message that names the parameter; nothing falls back to a default.
+
+Two command benches in signoff/rein_centroid.toml run it. `python3 -m model model` builds the model at the corner, runs the tempco bench's deck in the same folder, and prints agreement_mv, the largest difference over -40 to 125 C. `python3 -m model yield` runs as a mismatch sample: it also measures the sigmas from 64 PNP arrays, 64 resistor arrays and 80 amplifiers with their quads, each instance its own draw, and then draws 5000 parts with a fixed seed at the corner's process and 1.6 V. A part counts when it stays within 2% of nominal at every temperature.
+
 ## Results
 
-All figures come from one `signoff run signoff/rein_centroid.toml`, the CI run of this commit, with the PNP array, the resistor array and the input quad extracted from their layouts and the other three blocks as schematics. Each is the worst over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -40 C, high R and C) and ff_hot (ff, 2.0 V, 125 C, low R and C) unless a corner is named.
+All figures come from one `signoff run signoff/rein_centroid.toml` of commit e2d031d, with the PNP array, the resistor array and the input quad extracted from their layouts and the other three blocks as schematics. The model's figures come from the same run. Each is the worst over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -40 C, high R and C) and ff_hot (ff, 2.0 V, 125 C, low R and C) unless a corner is named.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| VREF, typical | 1.215 to 1.265 V | 1.24177 V | tt | met |
-| IPTAT, typical | 2.25 to 2.75 uA | 2.453 uA | tt | met |
-| Supply current, typical | at most 40 uA | 5.15 uA | tt | met |
-| VREF from nominal, each corner | within 2% | -0.51% | ff_hot | met |
-| Mean plus three sigma, 30 samples | within 2.5% | 1.46% | ss_cold at 27 C, 1.8 V | met |
-| Box temperature coefficient | at most 60 ppm/C | 24.2 ppm/C | ff_hot | met |
-| PSRR at 10 kHz | at least 40 dB | 47.0 dB | ss_cold | met |
-| Phase margin | at least 50 deg | 60.6 deg | ff_hot | met |
-| Start-up after a 10 us ramp, -40 and 125 C | at most 50 us | 35.0 us | ss_cold at 125 C | met |
-| Re-enable after 10 us of disable | at most 50 us | 31.1 us | ss_cold | met |
-| Temperature coefficient (stretch) | at most 30 ppm/C | 24.2 ppm/C | ff_hot | met |
-| Noise, 10 Hz to 100 kHz, from .noise (stretch) | at most 200 uVrms | 507 uVrms | ff_hot | missed |
-| Model against transistors | at most 3 mV | | | not built |
-| Yield at 1.6 V, model | at least 90% | | | not built |
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| VREF, typical | 1.215 to 1.265 V | 1.24177 V | tt | extracted core | met |
+| IPTAT, typical | 2.25 to 2.75 uA | 2.453 uA | tt | extracted core | met |
+| Supply current, typical | at most 40 uA | 5.15 uA | tt | extracted core | met |
+| VREF from nominal, each corner | within 2% | -0.51% | ff_hot | extracted core | met |
+| Mean plus three sigma, 30 samples | within 2.5% | 1.29% | ss_cold at 27 C, 1.8 V | extracted core | met |
+| Box temperature coefficient | at most 60 ppm/C | 24.2 ppm/C | ff_hot | extracted core | met |
+| PSRR at 10 kHz | at least 40 dB | 49.3 dB | ss_cold | extracted core | met |
+| Phase margin | at least 50 deg | 57.8 deg | ff_hot | extracted core | met |
+| Start-up after a 10 us ramp, -40 and 125 C | at most 50 us | 38.0 us | ss_cold at -40 C | extracted core | met |
+| Re-enable after 10 us of disable | at most 50 us | 34.9 us | ss_cold | extracted core | met |
+| Model against transistors, -40 to 125 C | at most 3 mV | 0.076 mV | ff_hot | model and extracted core | met |
+| Yield at 1.6 V, -40 to 125 C, two seeds | at least 90% | 99.84% | ff_hot, second seed | model | met |
+| Temperature coefficient (stretch) | at most 30 ppm/C | 24.2 ppm/C | ff_hot | extracted core | met |
+| Noise, 10 Hz to 100 kHz, from .noise (stretch) | at most 200 uVrms | 491 uVrms | ff_hot | estimate from .noise | missed |
 
 The project adds its own rows, from the same run and with the same netlists:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| PSRR at 10 kHz, ss, 1.6 V, 125 C (psrr_hot) | at least 40 dB | 47.8 dB | ss_cold at 125 C |
-| Tail loop's gain under one (tail_margin) | at least 6 dB | 10.0 dB | ff_hot |
-| Phase margin of the loop through Cc (miller_margin) | at least 45 deg | 55.4 deg | ff_hot |
-| Release from the latched start (latch_recovery) | at most 100 us | 45.7 us | ss_cold |
-| Start-up over 10 mismatch seeds (startup_seeds) | at most 50 us | 28.8 us | ss_cold |
-| Re-enable over 10 mismatch seeds (enable_seeds) | at most 50 us | 32.1 us | ss_cold |
-| VREF, g's drop from VDD and supply current while disabled | 20 mV, 20 mV, 0.1 uA | 0.35 mV, 0.18 mV, 0.040 uA | ff_hot |
-| Amplifier input offset, one sigma (stretch) | at most 0.36 mV | 0.389 mV | tt, missed |
+| PSRR at 10 kHz, ss, 1.6 V, 125 C (psrr_hot) | at least 40 dB | 49.3 dB | ss_cold at 125 C |
+| Main loop's gain under one past -180 degrees (gain_margin) | at least 6 dB | 17.4 dB | ff_hot |
+| Tail loop's gain under one (tail_margin) | at least 6 dB | 10.5 dB | ff_hot |
+| Phase margin of the loop through Cc (miller_margin) | at least 45 deg | 62.1 deg | ss_cold |
+| Release from the latched start (latch_recovery) | at most 100 us | 46.4 us | ss_cold |
+| Start-up over 10 mismatch seeds (startup_seeds) | at most 50 us | 42.2 us | ss_cold |
+| Re-enable over 10 mismatch seeds (enable_seeds) | at most 50 us | 36.5 us | ss_cold |
+| VREF, g's drop from VDD and supply current while disabled | 20 mV, 20 mV, 0.1 uA | 0.48 mV, 0.01 mV, 0.026 uA | ss_cold, ff_hot, ff_hot |
+| Amplifier input offset, one sigma (stretch) | at most 0.36 mV | 0.366 mV | tt, missed |
+
+The planted faults of the same run are each caught: a dead output device by psrr, the start-up sink on the wrong enable by startup, and the input pair drawn at a tenth of its area by the model's yield, which falls to 74 to 91% over the six runs, four of them under 90%.
 
 Each drawn block also signs off on its own (`signoff run signoff/CELL.toml`, SIGNOFF PASS in the same CI run): zero DRC errors in Magic and KLayout, an LVS match, and one row read from its extracted netlist. Three points of the drawing fall short of the plan and are stated here. The e1 lead of the PNP array leaves the centre between the e8 units, over their vss collector and base rings but over no e8 emitter. The resistor array's straps share one width and layer, but span 1, 3 or 5 unit pitches, because the ABBA order fixes which units each string joins. In the input quad, dp and dn run alike except where the two diagonals cross, where dp rises on metal2 and dn passes over it on metal4.
 
@@ -77,41 +94,42 @@ Each drawn block also signs off on its own (`signoff run signoff/CELL.toml`, SIG
 | res_array | 57.2 x 252.2 um | 75.2 fF | R2a/R1 and R2b/R1 against 11, within 0.5% | below 1e-9 % |
 | input_quad | 46.1 x 53.6 um | 86.2 fF | dp against dn capacitance, within 2% | 0.015% |
 
-doc/datasheet.md has the characteristics at each corner and the curves, doc/design_review.rst the reviews, and doc/failures.md the design failures met on the way.
+doc/datasheet.md has the characteristics at each corner, the model's accuracy and yield, and the curves; doc/design_review.rst has the reviews, and doc/failures.md the design failures met on the way.
 
 ### Crossings, run once outside CI
 
-`make crossings` runs the operating, psrr, loop, tail_loop, miller_loop, startup, enable and latch benches at crossings that the corners don't cover, with the core extracted. Every row's limit held at all of them. The worst figures were:
+`make crossings` runs the operating, psrr, loop, tail_loop, miller_loop, startup, enable and latch benches at crossings that the corners don't cover, with the core extracted, on commit e2d031d. Every row's limit held at all of them, except the rows that the specification sets at the typical corner alone (nominal and iptat_typical), which were never meant to hold there. The worst figures were:
 
-| Crossing | PSRR | Phase margin | Tail margin | Start-up | Re-enable | Latch release |
-|---|---|---|---|---|---|---|
-| ss, 1.6 V, -40 C, low R and C | 52.0 dB | 64.9 deg | 9.4 dB | 26.1 us | 18.9 us | 32.0 us |
-| ff, 2.0 V, 125 C, high R and C | 47.0 dB | 70.2 deg | 13.4 dB | 24.2 us | 26.1 us | 57.5 us |
-| sf, 1.6 V, -40 C, high R and C | 46.5 dB | 72.8 deg | 14.3 dB | 36.7 us | 35.1 us | 64.7 us |
-| fs, 1.6 V, -40 C, high R and C | 46.6 dB | 69.8 deg | 11.9 dB | 35.7 us | 26.4 us | 47.7 us |
-| ss_cold at 2.0 V | 46.7 dB | 72.1 deg | 13.8 dB | 24.4 us | 23.3 us | 38.0 us |
-| ff_hot at 1.6 V | 48.3 dB | 59.8 deg | 9.7 dB | 20.6 us | 20.4 us | 41.9 us |
+| Crossing | PSRR | Phase margin | Gain margin | Tail margin | Start-up | Re-enable | Latch release |
+|---|---|---|---|---|---|---|---|
+| ss, 1.6 V, -40 C, low R and C | 52.3 dB | 57.2 deg | 16.7 dB | 9.5 dB | 24.5 us | 23.3 us | 32.4 us |
+| ff, 2.0 V, 125 C, high R and C | 48.6 dB | 79.1 deg | 18.7 dB | 14.2 dB | 27.0 us | 29.6 us | 58.4 us |
+| sf, 1.6 V, -40 C, high R and C | 48.8 dB | 83.3 deg | 19.1 dB | 14.9 dB | 43.5 us | 48.7 us | 65.6 us |
+| fs, 1.6 V, -40 C, high R and C | 47.5 dB | 73.8 deg | 19.3 dB | 12.4 dB | 34.8 us | 32.5 us | 48.9 us |
+| ss_cold at 2.0 V | 48.3 dB | 81.7 deg | 19.1 dB | 14.3 dB | 28.3 us | 26.2 us | 39.4 us |
+| ff_hot at 1.6 V | 47.1 dB | 56.4 deg | 17.1 dB | 10.2 dB | 19.6 us | 22.6 us | 42.4 us |
 
-The PSRR column includes each crossing at 125 C, and the start-up column -40 and 125 C. A separate run of the loop bench at ff_hot with 1.6 and 2.0 V at 27, 85 and 125 C (`signoff sim ... loop --corner ff_hot --at vdd=1.6,2.0 --at temp=27,85,125`) gave phase margins of 59.4 to 60.6 degrees.
+The PSRR column includes each crossing at 125 C, and the start-up column -40 and 125 C. Re-enable at sf and -40 C, 48.7 us against 50, is the thinnest margin found anywhere. A separate run of the loop bench at ff_hot with 1.6 and 2.0 V at 27, 85 and 125 C (`signoff sim ... loop --corner ff_hot --at vdd=1.6,2.0 --at temp=27,85,125`) gave phase margins of 52.7 to 57.8 degrees, the lowest at 1.6 V and 27 C, and gain margins of 17.1 to 17.6 dB.
 
 ### Simulator tolerances
 
-Every simulation uses reltol 1e-5, abstol 1e-14 and vntol 1e-8, set once in signoff/common/tolerances.toml, which every configuration includes. `make convergence` reruns the operating and tempco benches at the three corners ten times tighter and prints both. With the core extracted, neither VREF at 27 C nor the temperature coefficient moved at the printed resolution (1 uV and 0.0001 ppm/C) at any corner; at ff_hot, for example, VREF at 27 C is 1.240215 V and the coefficient 24.1688 ppm/C both ways. The ss_cold sweep has one kink near 85 C, 0.16 mV in the curve's second difference, at both tolerances. It follows the start-up's replica node, which floats while the kick is off, not the tolerances, and it is too small to see in the datasheet's curve.
+Every simulation uses reltol 1e-5, abstol 1e-14 and vntol 1e-8, set once in signoff/common/tolerances.toml, which every configuration includes. `make convergence` reruns the operating and tempco benches at the three corners ten times tighter and prints both. On commit e2d031d, with the core extracted, neither VREF at 27 C nor the temperature coefficient moved at the printed resolution (1 uV and 0.0001 ppm/C) at any corner; at ff_hot, for example, VREF at 27 C is 1.240215 V and the coefficient 24.1688 ppm/C both ways. The ss_cold sweep has one kink near 85 C, 0.16 mV in the curve's second difference, at both tolerances. It follows the start-up's replica node, which floats while the kick is off, not the tolerances, and it is too small to see in the datasheet's curve.
 
 ## Using the project
 
 ```
-make test       # the pytest tests of the netlists
+make test       # the pytest tests: netlists, the model, and the loop measures on known loops
 make layout     # the drawn core, build/layout/CELL.gds from layout/CELL.tcl
 make run        # the typical benches at tt: operating point, tempco, psrr, loop, noise
 make signoff    # signoff run signoff/rein_centroid.toml: every bench, corner and mismatch sample
+make plots      # the datasheet's curves from fresh runs (needs matplotlib)
 ```
 
 The project needs these tools, which the machine provides: ngspice, Magic, netgen and KLayout, the SkyWater sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command, which runs DRC, LVS and extraction of the drawn blocks, every bench at every corner, and the planted faults. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
-`.ci/run` installs what it needs (make and patch from Debian, pytest, numpy and scipy from PyPI), stops if one of the tools above or the PDK is missing, builds the netlists and the layouts, runs `make test`, runs `signoff run` on every configuration in signoff/, and prints signoff/pending. On an 8-core machine the whole CI run, in a fresh clone, takes about 80 s.
+`.ci/run` installs what it needs (make and patch from Debian, pytest, numpy and scipy from PyPI), stops if one of the tools above or the PDK is missing, builds the netlists and the layouts, runs `make test`, runs `signoff run` on every configuration in signoff/, and prints signoff/pending. On an 8-core machine the whole CI run, in a fresh clone, takes about three minutes.
 
-`make plots` reruns the tempco and start-up benches at the three corners and redraws the datasheet's curves with doc/plots.py, which needs matplotlib. `make layout-plots` redraws the PNGs of the drawn blocks. `make convergence` and `make crossings` are the two runs described above.
+`make plots` runs the startup, psrr, loop, noise and model benches at the three corners and the yield bench on its two seeds, into build/plots/, and redraws the datasheet's curves with doc/plots.py. `make layout-plots` redraws the PNGs of the drawn blocks. `make convergence` and `make crossings` are the two runs described above.
 
 ## Layout of the project
 
@@ -119,22 +137,23 @@ The project needs these tools, which the machine provides: ngspice, Magic, netge
 |---|---|
 | cells/ | one leaf block a file, and the top level rein_centroid.sp. res_array.sp is generated by gen_res_array.py; the others are hand-written |
 | layout/ | one Magic Tcl script a drawn block, and png.py for their pictures; the scripts read the kit's device generators |
-| benches/ | ngspice testbenches; nominal.sp holds the recorded nominal VREF and load.sp the next-stage load |
+| benches/ | ngspice testbenches; nominal.sp holds the recorded nominal VREF and load.sp the next-stage load; model/ holds the fixtures of the model's block benches |
+| model/ | the behavioural model: bandgap.py (the equations, noise and Monte Carlo), parameters.py (the parameter file), blocks.py (the block benches), and \_\_main\_\_.py (the model and yield commands) |
 | signoff/ | the models configuration, one analog configuration a drawn block, the unchanged copy of the locked limits, pending, common/ (the tolerances and the drawn blocks' corners, which the configurations include), and crossings/, used only by `make crossings` |
-| tests/ | pytest tests of the netlists; tests/faults/ holds the planted-bug patches |
+| tests/ | pytest tests of the netlists, the model and the loop measures; tests/cases/ holds their inputs and tests/faults/ the planted-bug patches |
 | doc/ | datasheet, design review, design failures, curves and layout pictures |
 
-GDS, .mag and extraction output are built into build/ and never committed. The model/ folder comes with the behavioural model.
+GDS, .mag and extraction output are built into build/ and never committed.
 
 ## Changes to the plan
 
 A few block ports differ from the plan, each for a reason found on the way:
 
-- res_array has a sixth port, vtap, a tap on R2a 9 units above va. It biases the amplifier's cascode gates, because a cascode bias derived from g closed a fast positive loop through Cc.
+- res_array has a sixth port, vtap, a tap on R2a 9 units above va. It biases the amplifier's cascode gates, because a cascode bias derived from g closed a fast positive loop through Cc. Inside the amplifier the gates sit behind a 2 MOhm, 0.47 pF low-pass from vtap, because vtap follows VREF.
 - The first stage is biased by the PTAT mirror as the specification describes, but through a low-pass: ptat_mirror has the ports g kick nbias iptat, and the amplifier's load has no degeneration, because a degenerated load left a latched state with VREF at the rail. It took three attempts, recorded in doc/failures.md.
 - The amplifier also takes kickb and en, and the start-up circuit gives out kick2 and kickb, so the first stage is off while the start-up kicks and its load is off while disabled.
 - The top level also holds rein_centroid_open, the same circuit with each of the amplifier's three loops on a pair of ports (M_out's drain, the Miller capacitor's top plate and the tail gates), so a bench can break one of them. The feed-forward capacitors across R2a and R2b sit in the top level.
 
 ## Open items
 
-signoff/pending lists everything not built or not met: the behavioural model with its two rows (model agreement and yield) and its tests, and the second circuit fault, which must move a figure of the model. The noise stretch row and the project's offset stretch row are printed as missed. At ff_hot and 125 C VREF overshoots its final value by 7.1% after the kick lets go; the datasheet gives the overshoot at each corner.
+signoff/pending lists what is not met: the noise stretch row (407 to 491 uVrms against 200) and the project's offset stretch row (0.366 mV against 0.36), both printed as missed and gating nothing. At ff_hot VREF overshoots its final value by up to 6.1% after the kick lets go; the datasheet gives the overshoot at each corner. Re-enable at sf and -40 C, a crossing outside CI, takes 48.7 us against the 50 us limit.

@@ -1,14 +1,14 @@
 # rein-centroid datasheet
 
-rein-centroid is a 1.24 V Kuijk bandgap reference with a 2.5 uA PTAT current output, for SKY130. It needs no trim and draws about 5 uA. The PNP array, the resistor array and the amplifier's input quad are drawn, and every figure here comes from simulations with those three blocks extracted from their layouts and the amplifier, PTAT mirror and start-up circuit as schematics with estimated wire loads. The behavioural model is not built yet.
+rein-centroid is a 1.24 V bandgap reference with a 2.5 uA PTAT current output, for SKY130 power-management blocks: the error amplifiers of an LDO and a buck converter, and a brown-out comparator. It runs from 1.6 to 2.0 V over -40 to 125 C, draws about 5 uA, and needs no trim. At least 99.8% of parts stay within 2% of the nominal VREF over the whole temperature range at 1.6 V, by the behavioural model.
 
-## How it works
+Figures come from three sources, and each table and curve says which:
 
-An 8:1 pair of pnp_05v5 transistors sits at the bottom of two resistor branches. The amplifier forces the tops of the PNPs' branches, va (1x) and vb (8x, with R1 in series), to the same voltage through two equal resistors R2a and R2b of 22 units each. R1 is 2 units, so R1 carries VT ln 8 / R1 and VREF, at the top of the string, is Vbe1 + 11 VT ln 8. With units of res_high_po 0.69 x 240 um, each branch carries about 0.24 uA at 27 C and VREF(T) peaks near 40 C.
+- **Extracted core.** The PNP array, the resistor array and the amplifier's input quad are drawn in Magic and simulated from their extracted layouts; the amplifier, the PTAT mirror and the start-up circuit are schematics with estimated wire loads. This is how every transistor-level figure here was made.
+- **Model.** The Python behavioural model of VREF(T), built from block benches at the same corner, gives the yield and the one-sigma spread over many parts.
+- **Estimate from .noise.** ngspice's small-signal noise analysis, on the same netlists.
 
-The amplifier's input pair is nfet_01v8_lvt in a cross-coupled quad, 500 um2 a side, with NMOS cascodes biased from a tap on R2a and an lvt PMOS mirror load. Its second stage is M_out, a PMOS from VDD whose only load is the core. Miller compensation (4 pF) runs from VREF into the source of the output-side cascode, so g follows the load and VDD instead of VREF. Ten copies of M_out's unit give IPTAT, and two more feed an NMOS diode whose voltage reaches the first stage's tail through a 16 kHz low-pass. The tail is therefore PTAT, about 1.5 uA at 27 C, which keeps the loop's crossover nearly constant over temperature.
-
-At power-up a sense inverter watches VREF. Below about 0.9 V it ties g to a replica of M_out that a long NMOS stack pulls current from, so M_out starts with a bounded current and VREF rises from below. During that kick the first stage's tail is open and its bias low-pass is shorted, so the amplifier takes over as the kick lets go. While EN is low, g and the load's diode node are held at VDD and VREF is discharged, so every branch is off.
+Every figure in the tables comes from one `signoff run signoff/rein_centroid.toml` of commit e2d031d, and every curve from `make plots` on the same commit.
 
 ## Pins
 
@@ -16,13 +16,23 @@ At power-up a sense inverter watches VREF. Below about 0.9 V it ties g to a repl
 |---|---|---|
 | vdd | supply | 1.6 to 2.0 V |
 | vss | ground | substrate and PNP collectors |
-| en | input | VDD-level CMOS; high enables |
-| vref | output | about 1.24 V; load is a MOS gate and a 6 pF cap_mim_m3_1 |
-| iptat | output | PTAT current sourced from VDD into the next stage's NMOS diode |
+| en | input | VDD-level CMOS; high enables, low turns every branch off and discharges VREF |
+| vref | output | about 1.24 V, into a MOS gate and a 6 pF cap_mim_m3_1 filter |
+| iptat | output | 2.5 uA at 27 C, PTAT, sourced from VDD into the next stage's NMOS diode |
+
+## How it works
+
+An 8:1 pair of pnp_05v5 transistors sits at the bottom of two resistor branches. The amplifier forces the tops of the branches, va over the 1x unit and vb over R1 and the 8x group, to the same voltage through two equal resistors R2a and R2b of 22 units each. R1 is 2 units, so it carries VT ln 8 / R1 and VREF = Vbe1 + 11 VT ln 8. With units of res_high_po 0.69 x 240 um each branch carries about 0.24 uA at 27 C, and VREF(T) peaks near 40 C, so the curve's two ends sit alike below the peak.
+
+An amplifier offset Vos moves VREF by about 13 Vos, not by 1 + R2/R1 = 12, because each PNP's small-signal resistance (96 kOhm at 27 C) adds to the resistors. The input pair is nfet_01v8_lvt in a cross-coupled quad of 500 um2 a side, which holds the offset near 0.36 mV one sigma.
+
+The amplifier has NMOS cascodes whose gates are biased from a tap on R2a through a 2 MOhm, 0.47 pF low-pass, and an lvt PMOS mirror load. Its second stage is M_out, a PMOS from VDD whose only load is the core. Miller compensation (2.9 pF) runs from VREF into the source of the output-side cascode, so g follows the load and VDD, not VREF. Small feed-forward capacitors across R2a and R2b add phase lead. Ten copies of M_out's unit give IPTAT, and two more feed an NMOS diode whose voltage reaches the first stage's tail through a 16 kHz low-pass, so the tail is PTAT and the loop's crossover holds over temperature.
+
+At power-up a sense inverter watches VREF. Below about 0.9 V it ties g to a replica of M_out that a long NMOS stack pulls current from, so M_out starts with a bounded current and VREF rises from below. During that kick the first stage's tail is open and its bias low-pass is shorted, so the amplifier takes over as the kick lets go. While EN is low, g and the load's diode node are held at VDD and VREF is discharged.
 
 ## Characteristics
 
-From the `signoff run signoff/rein_centroid.toml` of this commit, with the core extracted. tt is 1.8 V and 27 C, ss_cold is ss at 1.6 V and -40 C with high R and C, ff_hot is ff at 2.0 V and 125 C with low R and C.
+Extracted core. tt is 1.8 V and 27 C, ss_cold is ss at 1.6 V and -40 C with high R and C, ff_hot is ff at 2.0 V and 125 C with low R and C. The mismatch rows use 30 fixed seeds at 27 C and 1.8 V.
 
 | Parameter | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
@@ -31,44 +41,77 @@ From the `signoff run signoff/rein_centroid.toml` of this commit, with the core 
 | IPTAT | 2.453 | 1.774 | 3.512 | uA |
 | Supply current | 5.15 | 3.63 | 7.56 | uA |
 | Box temperature coefficient, -40 to 125 C | 23.6 | 23.4 | 24.2 | ppm/C |
-| PSRR at 10 kHz | 49.3 | 47.0 | 50.2 | dB |
-| Loop phase margin, 6 pF load | 66.7 | 72.3 | 60.6 | deg |
-| Output noise, 10 Hz to 100 kHz, estimated from .noise | 454 | 413 | 507 | uVrms |
-| Mean of VREF from nominal, 27 C, 1.8 V, 30 samples | 0.05 | 0.19 | -0.07 | % |
-| Three sigma of VREF, 27 C, 1.8 V, 30 samples | 1.24 | 1.27 | 1.21 | % |
+| PSRR at 10 kHz | 51.1 | 49.3 | 51.5 | dB |
+| Loop phase margin, 6 pF load | 68.3 | 80.7 | 57.8 | deg |
+| Loop gain margin | 18.7 | 19.3 | 17.4 | dB |
+| Start-up after a 10 us ramp, at -40 / 125 C | 24.3 / 21.4 | 38.0 / 32.4 | 19.3 / 14.6 | us |
+| Re-enable after 10 us of disable | 26.2 | 34.9 | 18.1 | us |
+| Output noise, 10 Hz to 100 kHz, estimate from .noise | 442 | 407 | 491 | uVrms |
+| VREF over mismatch, mean plus and minus three sigma, 27 C, 1.8 V | -1.16 to 1.13 | -1.06 to 1.29 | -1.25 to 0.98 | % of nominal |
 
 | Parameter | Value | Condition |
 |---|---|---|
-| Nominal VREF | 1.241773 V | tt, 27 C, 1.8 V, extracted core |
-| Amplifier input offset, one sigma | 0.389 mV | tt, 30 samples |
-| PSRR at 10 kHz when hot | 47.8 dB | ss, 1.6 V, 125 C |
-| Start-up after a 10 us ramp | 35.0 us worst | ss_cold process at 125 C |
-| Re-enable after 10 us of disable | 31.1 us worst | ss_cold |
-| Supply current disabled | 40 nA worst | ff_hot |
+| Nominal VREF | 1.241773 V | tt, 27 C, 1.8 V |
+| Amplifier input offset, one sigma | 0.366 mV | tt, 30 seeds |
+| PSRR at 10 kHz when hot | 49.3 dB | ss, 1.6 V, 125 C |
+| Start-up over 10 mismatch seeds | 34.3 to 42.2 us | ss_cold |
+| Re-enable over 10 mismatch seeds | 34.0 to 36.5 us | ss_cold |
+| Supply current disabled | 26 nA worst | ff_hot |
 
-The noise is well over the 200 uVrms goal, because the 1x PNP's flicker noise and R1 dominate at this current density.
+The noise is more than twice the 200 uVrms goal. The 1x PNP's flicker noise and R1's thermal noise dominate at this current density, and both reach the output multiplied by about 12.
+
+### Accuracy and yield, model
+
+The model gives VREF(T) for each of 5000 drawn parts from the sigmas of its block benches: 64 PNP arrays, 64 resistor arrays and 80 amplifiers with their input quads, each instance with its own mismatch draw. The yield counts the parts that stay within 2% of nominal at every temperature from -40 to 125 C, at the corner's process and 1.6 V. Each corner runs on two seeds.
+
+| Figure, model | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Yield, within 2% from -40 to 125 C at 1.6 V | 99.92 to 99.98% | 99.94 to 100% | 99.84 to 99.98% |
+| Lower bound of the yield, 95% confidence | 99.80% | 99.83% | 99.69% |
+| VREF one sigma at 27 C | 4.6 to 6.1 mV | 4.8 to 6.3 mV | 4.5 to 5.9 mV |
+| Amplifier offset one sigma, from 80 amplifiers | 0.35 to 0.47 mV | 0.36 to 0.48 mV | 0.34 to 0.45 mV |
+| Resistor unit one sigma, from 64 arrays | 0.157 to 0.159% | 0.157 to 0.159% | 0.157 to 0.159% |
+| Largest difference from the transistors' VREF(T) | 0.063 mV | 0.043 mV | 0.076 mV |
+
+The range in each cell spans the two seeds. The one-sigma spread of VREF at 27 C, 4.5 to 6.3 mV, is the specification's budget of about 6 mV, and most of it is the amplifier's offset times 13. The model's VREF(T) agrees with the transistors' to within 0.08 mV at every corner, against the 3 mV allowed.
 
 ### Start-up overshoot
 
-After the kick lets go, VREF can overshoot its final value before it settles. The startup bench gives, at each corner (start-up from a 10 us ramp, extracted core):
+After the kick lets go, VREF can overshoot its final value before it settles. The startup bench gives, with the extracted core:
 
 | Corner | -40 C | 125 C |
 |---|---|---|
-| tt | 0% | 0.42% |
+| tt | 0% | 0% |
 | ss_cold | 0% | 0% |
-| ff_hot | 1.6% | 7.1% (88 mV) |
+| ff_hot | 6.1% (76 mV) | 4.8% (60 mV) |
 
-The LDO and the brown-out comparator see this overshoot for a few microseconds after start-up at the fast corner when hot.
+The LDO and the brown-out comparator see this overshoot for a few microseconds after start-up at the fast corner.
 
 ## Curves
 
 ![VREF over temperature](vref_temp.png)
 
-VREF over temperature at the three process corners, from the tempco bench with the core extracted.
+VREF over temperature at the three corners, with the extracted core (solid, the tempco bench run inside the model bench) and the model (dashed), from the model bench of `make plots`. The two curves lie within 0.08 mV of each other.
+
+![Model yield](yield.png)
+
+The model's 5000 parts at 1.6 V on the corner and seed with the lowest yield (ff_hot, second seed), from the yield bench of `make plots`. Each part is placed at its largest deviation from nominal over -40 to 125 C, so the histogram has two humps, the parts that stray highest and those that stray lowest. The dashed lines are the 2% limits.
 
 ![Start-up](startup.png)
 
-VREF after a 10 us supply ramp at each corner, -40 and 125 C, from the startup bench with the core extracted.
+VREF after a 10 us supply ramp at each corner, at -40 and 125 C, extracted core, from the startup bench of `make plots`.
+
+![PSRR](psrr.png)
+
+Supply rejection at VREF against frequency at the three corners, extracted core, from the psrr bench of `make plots`.
+
+![Loop gain](loop.png)
+
+Loop gain and phase by Middlebrook injection at the amplifier output with the 6 pF load, extracted core, from the loop bench of `make plots`. The crossover is near 100 kHz, and the gain stays at least 17 dB under one wherever the phase is past -180 degrees.
+
+![Output noise](noise.png)
+
+Output noise density at VREF, an estimate from .noise with the extracted core (solid) beside the model's estimate from its block benches' densities (dashed), from the noise and model benches of `make plots`. The model leaves out the loop's roll-off, so it reads high above 10 kHz; its 10 Hz to 100 kHz totals are 491, 479 and 516 uVrms.
 
 ## The drawn core
 
