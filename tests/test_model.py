@@ -251,42 +251,46 @@ def test_mismatch_is_not_asked_of_a_model_file():
 
 # the command benches outside signoff
 
+def run_command(bench, environment):
+    return subprocess.run([sys.executable, "-m", "model", bench], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+
+
 def test_command_fails_without_signoff_environment():
     environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
-    result = subprocess.run([sys.executable, "-m", "model", "model"], cwd=ROOT, env=environment,
-                            capture_output=True, text=True)
+    result = run_command("model", environment)
     assert result.returncode != 0
     assert "SIGNOFF_DIR" in result.stderr
 
 
-def test_yield_fails_without_a_seed(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text(".param MC_MM_SWITCH=0\n")
-    netlist = tmp_path / "cells.spice"
+def corner_files(folder, header_text):
+    header = folder / "header.spice"
+    header.write_text(header_text)
+    netlist = folder / "cells.spice"
     netlist.write_text("")
+    return header, netlist
+
+
+def test_yield_fails_without_a_seed(tmp_path):
+    header, netlist = corner_files(tmp_path, ".param MC_MM_SWITCH=0\n")
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(header),
                        SIGNOFF_NETLIST=str(netlist), SIGNOFF_VDD="1.6", SIGNOFF_TEMP="27",
                        SIGNOFF_SEED="")
-    result = subprocess.run([sys.executable, "-m", "model", "yield"], cwd=ROOT, env=environment,
-                            capture_output=True, text=True)
+    result = run_command("yield", environment)
     assert result.returncode != 0
     assert "SIGNOFF_SEED" in result.stderr
 
 
 def test_nominal_header_needs_its_mismatch_switch(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text(".param MC_PR_SWITCH=0\n")
-    (tmp_path / "cells.spice").write_text("")
-    corner = blocks.Corner(tmp_path, header, tmp_path / "cells.spice", 1.8, 27)
+    header, netlist = corner_files(tmp_path, ".param MC_PR_SWITCH=0\n")
+    corner = blocks.Corner(tmp_path, header, netlist, 1.8, 27)
     with pytest.raises(blocks.BenchError, match="MC_MM_SWITCH"):
         corner.nominal_header()
 
 
 def test_nominal_header_turns_mismatch_off(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text("* tt\n.param MC_MM_SWITCH=1\n.option seed=2\n")
-    (tmp_path / "cells.spice").write_text("")
-    corner = blocks.Corner(tmp_path, header, tmp_path / "cells.spice", 1.8, 27, seed="2")
+    header, netlist = corner_files(tmp_path, "* tt\n.param MC_MM_SWITCH=1\n.option seed=2\n")
+    corner = blocks.Corner(tmp_path, header, netlist, 1.8, 27, seed="2")
     assert corner.mismatch()
     assert ".param MC_MM_SWITCH=0" in corner.nominal_header().read_text()
 

@@ -51,7 +51,7 @@ Two command benches in signoff/rein_centroid.toml run it. `python3 -m model mode
 
 ## Results
 
-All figures come from one `signoff run signoff/rein_centroid.toml` of commit e2d031d, with the PNP array, the resistor array and the input quad extracted from their layouts and the other three blocks as schematics. The model's figures come from the same run. Each is the worst over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -40 C, high R and C) and ff_hot (ff, 2.0 V, 125 C, low R and C) unless a corner is named.
+All figures come from one `signoff run signoff/rein_centroid.toml` of commit 934e4df, with the PNP array, the resistor array and the input quad extracted from their layouts and the other three blocks as schematics. The model's figures come from the same run. Each is the worst over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -40 C, high R and C) and ff_hot (ff, 2.0 V, 125 C, low R and C) unless a corner is named.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -98,7 +98,7 @@ doc/datasheet.md has the characteristics at each corner, the model's accuracy an
 
 ### Crossings, run once outside CI
 
-`make crossings` runs the operating, psrr, loop, tail_loop, miller_loop, startup, enable and latch benches at crossings that the corners don't cover, with the core extracted, on commit e2d031d. Every row's limit held at all of them, except the rows that the specification sets at the typical corner alone (nominal and iptat_typical), which were never meant to hold there. The worst figures were:
+`make crossings` runs the operating, psrr, loop, tail_loop, miller_loop, startup, enable and latch benches at crossings that the corners don't cover, with the core extracted, on commit 934e4df. Every row's limit held at all of them, except the rows that the specification sets at the typical corner alone (nominal and iptat_typical), which were never meant to hold there. The worst figures were:
 
 | Crossing | PSRR | Phase margin | Gain margin | Tail margin | Start-up | Re-enable | Latch release |
 |---|---|---|---|---|---|---|---|
@@ -113,7 +113,7 @@ The PSRR column includes each crossing at 125 C, and the start-up column -40 and
 
 ### Simulator tolerances
 
-Every simulation uses reltol 1e-5, abstol 1e-14 and vntol 1e-8, set once in signoff/common/tolerances.toml, which every configuration includes. `make convergence` reruns the operating and tempco benches at the three corners ten times tighter and prints both. On commit e2d031d, with the core extracted, neither VREF at 27 C nor the temperature coefficient moved at the printed resolution (1 uV and 0.0001 ppm/C) at any corner; at ff_hot, for example, VREF at 27 C is 1.240215 V and the coefficient 24.1688 ppm/C both ways. The ss_cold sweep has one kink near 85 C, 0.16 mV in the curve's second difference, at both tolerances. It follows the start-up's replica node, which floats while the kick is off, not the tolerances, and it is too small to see in the datasheet's curve.
+Every simulation uses reltol 1e-5, abstol 1e-14 and vntol 1e-8, set once in signoff/common/tolerances.toml, which every configuration includes. `make convergence` reruns the operating and tempco benches at the three corners ten times tighter and prints both. On commit 934e4df, with the core extracted, neither VREF at 27 C nor the temperature coefficient moved at the printed resolution (1 uV and 0.0001 ppm/C) at any corner; at ff_hot, for example, VREF at 27 C is 1.240215 V and the coefficient 24.1688 ppm/C both ways. The ss_cold sweep has one kink near 85 C, 0.16 mV in the curve's second difference, at both tolerances. It follows the start-up's replica node, which floats while the kick is off, not the tolerances, and it is too small to see in the datasheet's curve.
 
 ## Using the project
 

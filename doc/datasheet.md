@@ -8,7 +8,7 @@ Figures come from three sources, and each table and curve says which:
 - **Model.** The Python behavioural model of VREF(T), built from block benches at the same corner, gives the yield and the one-sigma spread over many parts.
 - **Estimate from .noise.** ngspice's small-signal noise analysis, on the same netlists.
 
-Every figure in the tables comes from one `signoff run signoff/rein_centroid.toml` of commit e2d031d, and every curve from `make plots` on the same commit.
+Every figure in the tables comes from one `signoff run signoff/rein_centroid.toml` of commit 934e4df, and every curve from `make plots` on the same commit.
 
 ## Pins
 
