@@ -61,4 +61,5 @@ Cw_g g vss 20f
 Cw_d2 d2 vss 10f
 Cw_vref vref vss 15f
 Cw_nbias nbias vss 5f
+Cw_ncas ncas vss 5f
 .ends amplifier

@@ -23,6 +23,7 @@ TEMPERATURES = np.arange(-40.0, 126.0, 5.0)
 SIGMA_TEMPERATURES = np.array([-40.0, 15.0, 70.0, 125.0])
 NOISE_SWEEP = "dec 10 10 100k"
 SINK_CURRENT = 0.25e-6          # res_fixture's sinks
+DRIVE = 1.24                    # the resistor array's top, near VREF
 INSTANCES = {"pnp": 64, "res": 64, "amplifier": 80}
 
 # ngspice sets up a mismatch deck in a time that grows faster than the square of its devices,
@@ -110,18 +111,16 @@ def _ngspice(path):
 
 
 def table(corner, filename, rows=None):
-    """A wrdata file written with a single scale: the column names and the columns."""
+    """The columns of a wrdata file written with a single scale, under one line of names."""
     path = corner.folder / filename
     if not path.is_file():
         raise BenchError(f"{path} was not written")
-    with open(path) as handle:
-        names = handle.readline().split()
     data = np.atleast_2d(np.loadtxt(path, skiprows=1))
     if rows is not None and data.shape[0] != rows:
         raise BenchError(f"{path}: {data.shape[0]} rows, expected {rows}")
     if not np.all(np.isfinite(data)):
         raise BenchError(f"{path}: a value is not a number")
-    return names, data
+    return data
 
 
 def dc_sweep(temperatures):
@@ -132,11 +131,11 @@ def dc_sweep(temperatures):
 # resistor array
 
 def resistors(corner, header):
-    body = "\n".join(["Vref vref 0 1.24", "X1 vref va vb vc 0 res_fixture"])
+    body = "\n".join([f"Vref vref 0 {DRIVE}", "X1 vref va vb vc 0 res_fixture"])
     control = "\n".join(["save v(vref) v(va) v(vb) v(vc)", dc_sweep(TEMPERATURES),
                          "wrdata res.txt v(vref) v(va) v(vb) v(vc)"])
     run(corner, "res", body, control, header, RES_FIXTURE)
-    _, data = table(corner, "res.txt", len(TEMPERATURES))
+    data = table(corner, "res.txt", len(TEMPERATURES))
     vref, va, vb, vc = data[:, 1:5].T
     return {"r2a": (vref - va) / SINK_CURRENT,
             "r2b": (vref - vb) / SINK_CURRENT,
@@ -146,13 +145,13 @@ def resistors(corner, header):
 def resistor_mismatch(corner):
     """Sigma of one unit, from every string of every instance: n (ln R - mean)^2 has mean sigma^2."""
     count = INSTANCES["res"]
-    body = ["Vref vref 0 1.24"] + [f"X{k} vref va{k} vb{k} vc{k} 0 res_fixture" for k in range(count)]
+    body = [f"Vref vref 0 {DRIVE}"] + [f"X{k} vref va{k} vb{k} vc{k} 0 res_fixture" for k in range(count)]
     nodes = " ".join(f"v(va{k}) v(vb{k}) v(vc{k})" for k in range(count))
     control = "\n".join([f"save v(vref) {nodes}", "op", f"wrdata res_mismatch.txt {nodes}"])
     run(corner, "res_mismatch", "\n".join(body), control, fixtures=RES_FIXTURE)
-    _, data = table(corner, "res_mismatch.txt", 1)
+    data = table(corner, "res_mismatch.txt", 1)
     va, vb, vc = data[0, 1:].reshape(count, 3).T
-    strings = {"r2a": (1.24 - va), "r2b": (1.24 - vb), "r1": (vb - vc)}
+    strings = {"r2a": DRIVE - va, "r2b": DRIVE - vb, "r1": vb - vc}
     total = 0.0
     for name, drop in strings.items():
         logs = np.log(drop)
@@ -176,11 +175,11 @@ def pnp(corner, header, bias):
         "save v(e1) v(e8) v(e1d) v(e8d)",
         dc_sweep(TEMPERATURES), "wrdata pnp.txt v(e1) v(e8) v(e1d) v(e8d)"])
     run(corner, "pnp", body, control, header, PNP_FIXTURE)
-    _, data = table(corner, "pnp.txt", len(TEMPERATURES))
+    data = table(corner, "pnp.txt", len(TEMPERATURES))
     e1, e8, e1d, e8d = data[:, 1:5].T
     vt = bandgap.thermal_voltage(TEMPERATURES)
-    _, noise1 = table(corner, "pnp_noise1.txt")
-    _, noise8 = table(corner, "pnp_noise8.txt")
+    noise1 = table(corner, "pnp_noise1.txt")
+    noise8 = table(corner, "pnp_noise8.txt")
     return {"vbe1": e1, "vbe8": e8,
             "ideality1": (e1d - e1) / (vt * np.log(2)), "ideality8": (e8d - e8) / (vt * np.log(2)),
             "noise_frequency": noise1[:, 0], "noise_vbe1": noise1[:, 1], "noise_vbe8": noise8[:, 1]}
@@ -195,7 +194,7 @@ def pnp_mismatch(corner, bias):
     control = "\n".join([f"save {nodes}", dc_sweep(SIGMA_TEMPERATURES),
                          f"wrdata pnp_mismatch.txt {nodes}"])
     run(corner, "pnp_mismatch", "\n".join(body), control, fixtures=PNP_FIXTURE)
-    _, data = table(corner, "pnp_mismatch.txt", len(SIGMA_TEMPERATURES))
+    data = table(corner, "pnp_mismatch.txt", len(SIGMA_TEMPERATURES))
     pairs = data[:, 1:].reshape(len(SIGMA_TEMPERATURES), count, 2)
     return {"sigma_vbe1": pairs[:, :, 0].std(axis=1, ddof=1),
             "sigma_vbe8": pairs[:, :, 1].std(axis=1, ddof=1)}
@@ -203,8 +202,9 @@ def pnp_mismatch(corner, bias):
 
 # amplifier with the input quad, its bias and its load
 
-NODESET = ("v({x}.g)={g} v({x}.xamp.d2)={g} v({x}.dp)=0.35 v({x}.dn)=0.35 v({x}.tail)=0.2 "
-           "v({x}.kick)=0 v({x}.kickb)={vdd} v({x}.nbias)=0.55 v({x}.xstart.k)={k} v({vref})={vref_value}")
+NODESET = ("v({x}.g)={g:g} v({x}.xamp.d2)={g:g} v({x}.dp)=0.35 v({x}.dn)=0.35 v({x}.tail)=0.2 "
+           "v({x}.kick)=0 v({x}.kickb)={vdd:g} v({x}.nbias)=0.55 v({x}.xstart.k)={k:g} "
+           "v({vref})={vref_value:.6g}")
 
 
 def _amplifier_body(corner, point, count):
@@ -231,10 +231,10 @@ def amplifier(corner, header, point):
         "save v(va) v(vb0) v(vref0)",
         dc_sweep(TEMPERATURES), "wrdata amplifier.txt v(va) v(vb0) v(vref0)"])
     run(corner, "amplifier", body, control, header, AMPLIFIER_FIXTURE)
-    _, data = table(corner, "amplifier.txt", len(TEMPERATURES))
+    data = table(corner, "amplifier.txt", len(TEMPERATURES))
     va, vb, vref = data[:, 1:4].T
     _check_follows(vref, point.vref, "amplifier")
-    _, noise = table(corner, "amplifier_noise.txt")
+    noise = table(corner, "amplifier_noise.txt")
     return {"offset": va - vb, "noise_amplifier": noise[:, 1]}
 
 
@@ -247,7 +247,7 @@ def amplifier_mismatch(corner, point):
         control = "\n".join([f"save v(va) {nodes}", dc_sweep(SIGMA_TEMPERATURES),
                              f"wrdata {name}.txt v(va) {nodes}"])
         run(corner, name, body, control, fixtures=AMPLIFIER_FIXTURE, seed=deck_seed(corner, deck))
-        _, data = table(corner, f"{name}.txt", len(SIGMA_TEMPERATURES))
+        data = table(corner, f"{name}.txt", len(SIGMA_TEMPERATURES))
         pairs = data[:, 2:].reshape(len(SIGMA_TEMPERATURES), AMPLIFIER_DECK, 2)
         expected = np.interp(SIGMA_TEMPERATURES, TEMPERATURES, point.vref)
         _check_follows(pairs[:, :, 1], expected[:, None], name)
