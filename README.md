@@ -51,7 +51,7 @@ Two command benches in signoff/rein_centroid.toml run it. `python3 -m model mode
 
 ## Results
 
-All figures come from one `signoff run signoff/rein_centroid.toml` of commit 934e4df, with the PNP array, the resistor array and the input quad extracted from their layouts and the other three blocks as schematics. The model's figures come from the same run. Each is the worst over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -40 C, high R and C) and ff_hot (ff, 2.0 V, 125 C, low R and C) unless a corner is named.
+All figures come from the `signoff run signoff/rein_centroid.toml` of the CI run of commit f44a6ca, with the PNP array, the resistor array and the input quad extracted from their layouts and the other three blocks as schematics. The model's figures come from the same run. Each is the worst over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -40 C, high R and C) and ff_hot (ff, 2.0 V, 125 C, low R and C) unless a corner is named.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -62,7 +62,7 @@ All figures come from one `signoff run signoff/rein_centroid.toml` of commit 934
 | Mean plus three sigma, 30 samples | within 2.5% | 1.29% | ss_cold at 27 C, 1.8 V | extracted core | met |
 | Box temperature coefficient | at most 60 ppm/C | 24.2 ppm/C | ff_hot | extracted core | met |
 | PSRR at 10 kHz | at least 40 dB | 49.3 dB | ss_cold | extracted core | met |
-| Phase margin | at least 50 deg | 57.8 deg | ff_hot | extracted core | met |
+| Phase margin | at least 50 deg | 57.9 deg | ff_hot | extracted core | met |
 | Start-up after a 10 us ramp, -40 and 125 C | at most 50 us | 38.0 us | ss_cold at -40 C | extracted core | met |
 | Re-enable after 10 us of disable | at most 50 us | 34.9 us | ss_cold | extracted core | met |
 | Model against transistors, -40 to 125 C | at most 3 mV | 0.076 mV | ff_hot | model and extracted core | met |
@@ -75,13 +75,13 @@ The project adds its own rows, from the same run and with the same netlists:
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | PSRR at 10 kHz, ss, 1.6 V, 125 C (psrr_hot) | at least 40 dB | 49.3 dB | ss_cold at 125 C |
-| Main loop's gain under one past -180 degrees (gain_margin) | at least 6 dB | 17.4 dB | ff_hot |
+| Main loop's gain under one past -180 degrees (gain_margin) | at least 6 dB | 17.5 dB | ff_hot |
 | Tail loop's gain under one (tail_margin) | at least 6 dB | 10.5 dB | ff_hot |
-| Phase margin of the loop through Cc (miller_margin) | at least 45 deg | 62.1 deg | ss_cold |
+| Phase margin of the loop through Cc (miller_margin) | at least 45 deg | 62.0 deg | ss_cold |
 | Release from the latched start (latch_recovery) | at most 100 us | 46.4 us | ss_cold |
-| Start-up over 10 mismatch seeds (startup_seeds) | at most 50 us | 42.2 us | ss_cold |
+| Start-up over 10 mismatch seeds (startup_seeds) | at most 50 us | 42.0 us | ss_cold |
 | Re-enable over 10 mismatch seeds (enable_seeds) | at most 50 us | 36.5 us | ss_cold |
-| VREF, g's drop from VDD and supply current while disabled | 20 mV, 20 mV, 0.1 uA | 0.48 mV, 0.01 mV, 0.026 uA | ss_cold, ff_hot, ff_hot |
+| VREF, g's drop from VDD and supply current while disabled | 20 mV, 20 mV, 0.1 uA | 0.48 mV, 0.012 mV, 0.026 uA | ss_cold, ff_hot, ff_hot |
 | Amplifier input offset, one sigma (stretch) | at most 0.36 mV | 0.366 mV | tt, missed |
 
 The planted faults of the same run are each caught: a dead output device by psrr, the start-up sink on the wrong enable by startup, and the input pair drawn at a tenth of its area by the model's yield, which falls to 74 to 91% over the six runs, four of them under 90%.
@@ -98,7 +98,7 @@ doc/datasheet.md has the characteristics at each corner, the model's accuracy an
 
 ### Crossings, run once outside CI
 
-`make crossings` runs the operating, psrr, loop, tail_loop, miller_loop, startup, enable and latch benches at crossings that the corners don't cover, with the core extracted, on commit 934e4df. Every row's limit held at all of them, except the rows that the specification sets at the typical corner alone (nominal and iptat_typical), which were never meant to hold there. The worst figures were:
+`make crossings` runs the operating, psrr, loop, tail_loop, miller_loop, startup, enable and latch benches at crossings that the corners don't cover, with the core extracted, on commit 934e4df, before the 5 fF wire load on the cascode gates of f44a6ca. Every row's limit held at all of them, except the rows that the specification sets at the typical corner alone (nominal and iptat_typical), which were never meant to hold there. The worst figures were:
 
 | Crossing | PSRR | Phase margin | Gain margin | Tail margin | Start-up | Re-enable | Latch release |
 |---|---|---|---|---|---|---|---|
@@ -127,7 +127,7 @@ make plots      # the datasheet's curves from fresh runs (needs matplotlib)
 
 The project needs these tools, which the machine provides: ngspice, Magic, netgen and KLayout, the SkyWater sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command, which runs DRC, LVS and extraction of the drawn blocks, every bench at every corner, and the planted faults. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
-`.ci/run` installs what it needs (make and patch from Debian, pytest, numpy and scipy from PyPI), stops if one of the tools above or the PDK is missing, builds the netlists and the layouts, runs `make test`, runs `signoff run` on every configuration in signoff/, and prints signoff/pending. On an 8-core machine the whole CI run, in a fresh clone, takes about three minutes.
+`.ci/run` installs what it needs (make and patch from Debian, pytest, numpy and scipy from PyPI), stops if one of the tools above or the PDK is missing, builds the netlists and the layouts, runs `make test`, runs `signoff run` on every configuration in signoff/, and prints signoff/pending. On an 8-core machine the whole CI run, in a fresh clone, took 2 min 21 s for commit f44a6ca.
 
 `make plots` runs the startup, psrr, loop, noise and model benches at the three corners and the yield bench on its two seeds, into build/plots/, and redraws the datasheet's curves with doc/plots.py. `make layout-plots` redraws the PNGs of the drawn blocks. `make convergence` and `make crossings` are the two runs described above.
 
@@ -156,4 +156,4 @@ A few block ports differ from the plan, each for a reason found on the way:
 
 ## Open items
 
-signoff/pending lists what is not met: the noise stretch row (407 to 491 uVrms against 200) and the project's offset stretch row (0.366 mV against 0.36), both printed as missed and gating nothing. At ff_hot VREF overshoots its final value by up to 6.1% after the kick lets go; the datasheet gives the overshoot at each corner. Re-enable at sf and -40 C, a crossing outside CI, takes 48.7 us against the 50 us limit.
+signoff/pending lists what is not met: the noise stretch row (407 to 491 uVrms against 200) and the project's offset stretch row (0.366 mV against 0.36), both printed as missed and gating nothing. At ff_hot VREF overshoots its final value by up to 6.2% after the kick lets go; the datasheet gives the overshoot at each corner. Re-enable at sf and -40 C, a crossing outside CI, takes 48.7 us against the 50 us limit.

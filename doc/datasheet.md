@@ -8,7 +8,7 @@ Figures come from three sources, and each table and curve says which:
 - **Model.** The Python behavioural model of VREF(T), built from block benches at the same corner, gives the yield and the one-sigma spread over many parts.
 - **Estimate from .noise.** ngspice's small-signal noise analysis, on the same netlists.
 
-Every figure in the tables comes from one `signoff run signoff/rein_centroid.toml` of commit 934e4df, and every curve from `make plots` on the same commit.
+Every figure in the tables comes from the `signoff run signoff/rein_centroid.toml` of the CI run of commit f44a6ca, and every curve from `make plots` on the same commit.
 
 ## Pins
 
@@ -42,10 +42,10 @@ Extracted core. tt is 1.8 V and 27 C, ss_cold is ss at 1.6 V and -40 C with high
 | Supply current | 5.15 | 3.63 | 7.56 | uA |
 | Box temperature coefficient, -40 to 125 C | 23.6 | 23.4 | 24.2 | ppm/C |
 | PSRR at 10 kHz | 51.1 | 49.3 | 51.5 | dB |
-| Loop phase margin, 6 pF load | 68.3 | 80.7 | 57.8 | deg |
-| Loop gain margin | 18.7 | 19.3 | 17.4 | dB |
-| Start-up after a 10 us ramp, at -40 / 125 C | 24.3 / 21.4 | 38.0 / 32.4 | 19.3 / 14.6 | us |
-| Re-enable after 10 us of disable | 26.2 | 34.9 | 18.1 | us |
+| Loop phase margin, 6 pF load | 68.4 | 80.8 | 57.9 | deg |
+| Loop gain margin | 18.7 | 19.3 | 17.5 | dB |
+| Start-up after a 10 us ramp, at -40 / 125 C | 24.3 / 21.4 | 38.0 / 32.4 | 19.3 / 14.7 | us |
+| Re-enable after 10 us of disable | 26.2 | 34.9 | 18.2 | us |
 | Output noise, 10 Hz to 100 kHz, estimate from .noise | 442 | 407 | 491 | uVrms |
 | VREF over mismatch, mean plus and minus three sigma, 27 C, 1.8 V | -1.16 to 1.13 | -1.06 to 1.29 | -1.25 to 0.98 | % of nominal |
 
@@ -54,8 +54,8 @@ Extracted core. tt is 1.8 V and 27 C, ss_cold is ss at 1.6 V and -40 C with high
 | Nominal VREF | 1.241773 V | tt, 27 C, 1.8 V |
 | Amplifier input offset, one sigma | 0.366 mV | tt, 30 seeds |
 | PSRR at 10 kHz when hot | 49.3 dB | ss, 1.6 V, 125 C |
-| Start-up over 10 mismatch seeds | 34.3 to 42.2 us | ss_cold |
-| Re-enable over 10 mismatch seeds | 34.0 to 36.5 us | ss_cold |
+| Start-up over 10 mismatch seeds | 34.2 to 42.0 us | ss_cold |
+| Re-enable over 10 mismatch seeds | 33.9 to 36.5 us | ss_cold |
 | Supply current disabled | 26 nA worst | ff_hot |
 
 The noise is more than twice the 200 uVrms goal. The 1x PNP's flicker noise and R1's thermal noise dominate at this current density, and both reach the output multiplied by about 12.
@@ -83,7 +83,7 @@ After the kick lets go, VREF can overshoot its final value before it settles. Th
 |---|---|---|
 | tt | 0% | 0% |
 | ss_cold | 0% | 0% |
-| ff_hot | 6.1% (76 mV) | 4.8% (60 mV) |
+| ff_hot | 6.2% (76 mV) | 4.8% (59 mV) |
 
 The LDO and the brown-out comparator see this overshoot for a few microseconds after start-up at the fast corner.
 
