@@ -58,7 +58,7 @@ Extracted core. tt is 1.8 V and 27 C, ss_cold is ss at 1.6 V and -40 C with high
 | Re-enable over 10 mismatch seeds | 33.9 to 36.5 us | ss_cold |
 | Supply current disabled | 26 nA worst | ff_hot |
 
-The noise is more than twice the 200 uVrms goal. The 1x PNP's flicker noise and R1's thermal noise dominate at this current density, and both reach the output multiplied by about 12.
+The noise is more than twice the 200 uVrms goal. The 1x PNP's flicker noise and R1's thermal noise dominate at this current density, and they reach the output multiplied by 11 to 13.
 
 ### Accuracy and yield, model
 
@@ -73,7 +73,7 @@ The model gives VREF(T) for each of 5000 drawn parts from the sigmas of its bloc
 | Resistor unit one sigma, from 64 arrays | 0.157 to 0.159% | 0.157 to 0.159% | 0.157 to 0.159% |
 | Largest difference from the transistors' VREF(T) | 0.063 mV | 0.043 mV | 0.076 mV |
 
-The range in each cell spans the two seeds. The one-sigma spread of VREF at 27 C, 4.5 to 6.3 mV, is the specification's budget of about 6 mV, and most of it is the amplifier's offset times 13. The model's VREF(T) agrees with the transistors' to within 0.08 mV at every corner, against the 3 mV allowed.
+The range in each cell spans the two seeds. The one-sigma spread of VREF at 27 C, 4.5 to 6.3 mV, sits at the specification's budget of about 6 mV, and most of it is the amplifier's offset times 13. The model's VREF(T) agrees with the transistors' to within 0.08 mV at every corner, against the 3 mV allowed.
 
 ### Start-up overshoot
 
