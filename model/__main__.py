@@ -25,10 +25,6 @@ def nominal_vref(path=ROOT / "benches" / "nominal.sp"):
     return float(match.group(1))
 
 
-def index_at(temp_c, temperature):
-    return int(np.argmin(np.abs(temp_c - temperature)))
-
-
 def say(name, value, digits=6):
     print(f"{name} = {value:.{digits}g}")
 
@@ -47,7 +43,7 @@ def model_bench(corner):
         raise blocks.BenchError("the whole circuit left the 10% band around nominal VREF")
 
     difference, index = bandgap.largest_difference(model, transistors)
-    at_27 = index_at(core.temp_c, 27)
+    at_27 = bandgap.nearest_index(core.temp_c, 27)
     noise = bandgap.Noise.from_parameters(values)
     density = bandgap.output_noise(core, noise, corner.temp)
     np.savetxt(corner.folder / "model_vref.txt", np.column_stack([core.temp_c, model, transistors]),
@@ -88,7 +84,7 @@ def yield_bench(corner):
     say("worst_temp_c", core.temp_c[worst_temperature], 4)
     say("worst_temp_yield_pct", per_temperature[worst_temperature], 5)
     say("worst_draw_pct", largest[bandgap.worst_draw(deviation)], 4)
-    say("sigma_vref_27_mv", 1e3 * float(np.std(vref[:, index_at(core.temp_c, 27)])), 4)
+    say("sigma_vref_27_mv", 1e3 * float(np.std(vref[:, bandgap.nearest_index(core.temp_c, 27)])), 4)
     say("sigma_offset_mv", 1e3 * float(np.mean(mismatch.offset)), 4)
     say("sigma_unit_pct", 100 * mismatch.unit, 4)
 

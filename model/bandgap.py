@@ -27,6 +27,11 @@ def thermal_voltage(temp_c):
     return BOLTZMANN * (np.asarray(temp_c, dtype=float) + KELVIN) / CHARGE
 
 
+def nearest_index(temp_c, temperature):
+    """Index of the grid temperature nearest to temperature."""
+    return int(np.argmin(np.abs(np.asarray(temp_c) - temperature)))
+
+
 @dataclass(frozen=True)
 class Core:
     """Block-bench values on one temperature grid; every field but temp_c is per temperature."""
@@ -147,7 +152,7 @@ def output_noise(core, noise, temp_c):
 
     The resistors add their thermal noise 4kTR. The loop's own roll-off is left out.
     """
-    index = int(np.argmin(np.abs(core.temp_c - temp_c)))
+    index = nearest_index(core.temp_c, temp_c)
     gain = gains(core, index)
     thermal = 4 * BOLTZMANN * (core.temp_c[index] + KELVIN)
     power = (gain["amplifier"] ** 2 * noise.amplifier ** 2
@@ -218,9 +223,14 @@ def monte_carlo(core, mismatch, draws, seed, noise_rms=0.0):
     return vref + noise_rms * generator.standard_normal((draws, 1))
 
 
+def in_band(vref, nominal, band_pct=2.0):
+    """True where VREF is within band_pct of nominal."""
+    return np.abs(vref - nominal) <= band_pct / 100 * nominal
+
+
 def within(vref, nominal, band_pct=2.0):
     """True for each draw that stays within the band at every temperature."""
-    return np.all(np.abs(vref - nominal) <= band_pct / 100 * nominal, axis=-1)
+    return np.all(in_band(vref, nominal, band_pct), axis=-1)
 
 
 def yield_pct(vref, nominal, band_pct=2.0):
@@ -237,7 +247,7 @@ def yield_bounds(passed, draws, confidence=0.95):
 
 def share_within(vref, nominal, band_pct=2.0):
     """Percentage of draws within the band, at each temperature."""
-    return 100.0 * np.mean(np.abs(vref - nominal) <= band_pct / 100 * nominal, axis=0)
+    return 100.0 * np.mean(in_band(vref, nominal, band_pct), axis=0)
 
 
 # worst-case picks

@@ -52,17 +52,17 @@ MISMATCH = {
     "sigma_unit": Spec("1", 0.0, 0.2, above_low=True),
 }
 
+SPECS = {**CORE, **MISMATCH}
 LINE = re.compile(r"^([a-z][a-z0-9_]*)\s*\[([^\]]+)\]\s*=\s*(.+)$")
 
 
 def write(path, values, comment=""):
     """Writes values (name -> number or list) in the file's format."""
-    specs = {**CORE, **MISMATCH}
     lines = [f"# {line}" for line in comment.splitlines()]
     for name, value in values.items():
         numbers = value if isinstance(value, (list, tuple)) or hasattr(value, "tolist") else [value]
         text = " ".join(repr(float(number)) for number in numbers)
-        lines.append(f"{name} [{specs[name].unit}] = {text}")
+        lines.append(f"{name} [{SPECS[name].unit}] = {text}")
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -79,7 +79,6 @@ def read(path, mismatch=False):
     if not text.strip():
         raise ParameterError(f"{path}: the parameter file is empty")
 
-    specs = {**CORE, **MISMATCH}
     values = {}
     for number, raw in enumerate(text.splitlines(), start=1):
         line = raw.split("#", 1)[0].strip()
@@ -89,11 +88,11 @@ def read(path, mismatch=False):
         if not match:
             raise ParameterError(f"{path}:{number}: not 'name [unit] = values': {raw.strip()!r}")
         name, unit, body = match.groups()
-        if name not in specs:
+        if name not in SPECS:
             raise ParameterError(f"{path}:{number}: unknown parameter {name}")
         if name in values:
             raise ParameterError(f"{path}:{number}: {name} is given twice")
-        spec = specs[name]
+        spec = SPECS[name]
         if unit.strip() != spec.unit:
             raise ParameterError(f"{path}:{number}: {name} is in [{unit.strip()}], expected [{spec.unit}]")
         try:
