@@ -46,6 +46,13 @@ if abs(vref_op - vref_nominal) lt 0.1*vref_nominal
   let pm_deg = 180 + phase_at_ugb
   echo "pm_deg = $&pm_deg"
 
+  * lowest phase from 10 Hz up to the crossover, where a dip toward -180 degrees would make
+  * the loop conditionally stable
+  let below_ugb = real(frequency) le ugb_hz
+  let phase_below = loop_deg*below_ugb + 1000*(1 - below_ugb)
+  let min_phase_deg = vecmin(phase_below)
+  echo "min_phase_deg = $&min_phase_deg"
+
   * gain margin: the gain where the phase first passes -180 degrees, or any larger gain past
   * it. The mask is checked first, because a failed meas keeps its old value.
   let past_180 = loop_deg lt -180
