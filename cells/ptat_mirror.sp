@@ -1,5 +1,5 @@
 * ptat_mirror: copies of M_out for the PTAT output and for the first-stage tail
-.subckt ptat_mirror g kick nbias iptat vdd vss
+.subckt ptat_mirror g kick kickb nbias iptat vdd vss
 
 * ten M_out units against M_out's two, 2.5 uA at 27 C. Units of one width only, because
 * the narrow lvt PMOS has a Vth some 40 mV lower than a wide one
@@ -14,26 +14,58 @@ XMPI8 iptat g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.5
 XMPI9 iptat g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ M_out unit
 XMPI10 iptat g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ M_out unit
 
-* tail bias, two M_out units into a diode that the tail copies three times
-XMPB1 nbd g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ M_out unit
-XMPB2 nbd g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ M_out unit
+* tail bias: six M_out units over one degeneration resistor into a diode that the tail
+* copies three times, about 0.5 uA at 27 C
+* The tail copies g, so more tail current pulls g down, which raises the tail again. With plain
+* mirrors the exponential laws of the load diode and of this copy cancel, and that loop's DC
+* gain came out near one (1.02 at ff_hot). The resistor drops about 90 mV at 27 C and takes the
+* DC gain to about a third, and nbias reaches the tail through a 4 kHz low-pass that keeps the
+* rest of the loop out of the main loop's band up to four times the specified load.
+XMPB1 nbd g sb vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ M_out unit, six so that each runs deeper in weak inversion
+XMPB2 nbd g sb vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ M_out unit
+XMPB3 nbd g sb vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ M_out unit
+XMPB4 nbd g sb vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ M_out unit
+XMPB5 nbd g sb vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ M_out unit
+XMPB6 nbd g sb vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ M_out unit
+XRS vdd sb vss sky130_fd_pr__res_high_po w=0.35 l=180  $ one filter unit, gm times R near 2.7 at 27 C
 XMNB nbd nbd vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ tail unit, weak inversion at 0.5 uA
 
-* The tail copies g, so more tail current pulls g down, which raises the tail again. The
-* mirror load answers that only after its slow d2 pole, so nbias reaches the tail through a
-* 16 kHz low-pass that keeps this loop well under one at every frequency. The start-up kick
-* shorts the low-pass, so the tail comes up with the core.
-XRF1 nbd nf1 vss sky130_fd_pr__res_high_po w=0.35 l=180  $ six units, 1 MOhm
+* The start-up kick shorts the degeneration and the low-pass, so the tail comes up with the
+* core. Without the short the degenerated copy charged XCF too slowly at -40 C and the
+* starved first stage let VREF run to the supply after the kick.
+XMSR sb kickb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switch, 1 um keeps its drop under 10 mV
+
+* low-pass, 24 units in series
+XRF1 nbd nf1 vss sky130_fd_pr__res_high_po w=0.35 l=180  $ 4 MOhm with XCF, a pole near 4 kHz; 1 MOhm left 30 deg at 24 pF and ff_hot
 XRF2 nf1 nf2 vss sky130_fd_pr__res_high_po w=0.35 l=180
 XRF3 nf2 nf3 vss sky130_fd_pr__res_high_po w=0.35 l=180
 XRF4 nf3 nf4 vss sky130_fd_pr__res_high_po w=0.35 l=180
 XRF5 nf4 nf5 vss sky130_fd_pr__res_high_po w=0.35 l=180
-XRF6 nf5 nbias vss sky130_fd_pr__res_high_po w=0.35 l=180
+XRF6 nf5 nf6 vss sky130_fd_pr__res_high_po w=0.35 l=180
+XRF7 nf6 nf7 vss sky130_fd_pr__res_high_po w=0.35 l=180
+XRF8 nf7 nf8 vss sky130_fd_pr__res_high_po w=0.35 l=180
+XRF9 nf8 nf9 vss sky130_fd_pr__res_high_po w=0.35 l=180
+XRF10 nf9 nf10 vss sky130_fd_pr__res_high_po w=0.35 l=180
+XRF11 nf10 nf11 vss sky130_fd_pr__res_high_po w=0.35 l=180
+XRF12 nf11 nf12 vss sky130_fd_pr__res_high_po w=0.35 l=180
+XRF13 nf12 nf13 vss sky130_fd_pr__res_high_po w=0.35 l=180
+XRF14 nf13 nf14 vss sky130_fd_pr__res_high_po w=0.35 l=180
+XRF15 nf14 nf15 vss sky130_fd_pr__res_high_po w=0.35 l=180
+XRF16 nf15 nf16 vss sky130_fd_pr__res_high_po w=0.35 l=180
+XRF17 nf16 nf17 vss sky130_fd_pr__res_high_po w=0.35 l=180
+XRF18 nf17 nf18 vss sky130_fd_pr__res_high_po w=0.35 l=180
+XRF19 nf18 nf19 vss sky130_fd_pr__res_high_po w=0.35 l=180
+XRF20 nf19 nf20 vss sky130_fd_pr__res_high_po w=0.35 l=180
+XRF21 nf20 nf21 vss sky130_fd_pr__res_high_po w=0.35 l=180
+XRF22 nf21 nf22 vss sky130_fd_pr__res_high_po w=0.35 l=180
+XRF23 nf22 nf23 vss sky130_fd_pr__res_high_po w=0.35 l=180
+XRF24 nf23 nbias vss sky130_fd_pr__res_high_po w=0.35 l=180
 XCF nbias vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70  $ 10 pF
 XMSW nbd kick nbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ bypass while kicking
 
 * estimated wire loads
 Cw_iptat iptat vss 10f
 Cw_nbd nbd vss 5f
+Cw_sb sb vss 5f
 Cw_nbias nbias vss 10f
 .ends ptat_mirror

@@ -11,7 +11,7 @@ Xres vref va vb vc vtap vss res_array
 Xpnp va vc vss pnp_array
 Xquad va vb dp dn tail vss input_quad
 Xamp dp dn tail g vamp vcc vtap nbamp kickb en vdd vss amplifier
-Xmirror g kick nbias iptat vdd vss ptat_mirror
+Xmirror g kick kickb nbias iptat vdd vss ptat_mirror
 Xstart vref g kick kickb en vdd vss startup
 
 * feed-forward across R2a and R2b. A pole-zero pair cancels when CF/(CF + Cnode) equals the

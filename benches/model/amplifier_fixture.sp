@@ -5,7 +5,7 @@
 .subckt amplifier_fixture va vb vref drop icore iptat en vdd vss
 Xquad va vb dp dn tail vss input_quad
 Xamp dp dn tail g vref vref vtap nbias kickb en vdd vss amplifier
-Xmirror g kick nbias iptat vdd vss ptat_mirror
+Xmirror g kick kickb nbias iptat vdd vss ptat_mirror
 Xstart vref g kick kickb en vdd vss startup
 Xload vref iptat vss next_stage
 
