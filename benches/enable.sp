@@ -32,6 +32,10 @@ echo "off_idd_ua = $&off_idd_ua"
 meas tran vref_final avg v(vref) from=240u to=250u
 echo "vref = $&vref_final"
 
+* overshoot above the final value after the EN edge
+meas tran vref_peak max v(vref) from=110.05u to=250u
+let overshoot_pct = 100*(vref_peak - vref_final)/vref_final
+
 * settling from the EN edge, from the last sample outside 1% of the final value
 let outside = abs(v(vref) - vref_final) gt 0.01*vref_final
 let last_out = vecmax(time*outside)
@@ -46,8 +50,9 @@ let shut = (off_vref lt 0.02) and (off_g_drop lt 0.02) and (off_idd_ua lt 0.1)
 let valid = abs(vref_final - vref_nominal) lt 0.1*vref_nominal
 if shut and valid
   echo "settle_us = $&settle_us"
+  echo "overshoot_pct = $&overshoot_pct"
 else
-  echo "enable: no clean shutdown or vref more than 10% from nominal, settle_us withheld"
+  echo "enable: no clean shutdown or vref more than 10% from nominal, settle_us and overshoot_pct withheld"
 end
 .endc
 .end

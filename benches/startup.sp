@@ -22,10 +22,9 @@ wrdata vref_startup.txt v(vref)
 meas tran vref_final avg v(vref) from=150u to=160u
 echo "vref = $&vref_final"
 
-* overshoot above the final value after the kick lets go, for the datasheet
+* overshoot above the final value after the kick lets go
 meas tran vref_peak max v(vref) from=10u to=160u
 let overshoot_pct = 100*(vref_peak - vref_final)/vref_final
-echo "overshoot_pct = $&overshoot_pct"
 
 * settling, from the last sample outside 1% of the final value
 let outside = abs(v(vref) - vref_final) gt 0.01*vref_final
@@ -51,8 +50,9 @@ echo "release_error_mv = $&release_error_mv"
 
 if abs(vref_final - vref_nominal) lt 0.1*vref_nominal
   echo "settle_us = $&settle_us"
+  echo "overshoot_pct = $&overshoot_pct"
 else
-  echo "startup: vref is more than 10% from nominal, settle_us withheld"
+  echo "startup: vref is more than 10% from nominal, settle_us and overshoot_pct withheld"
 end
 .endc
 .end

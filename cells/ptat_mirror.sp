@@ -30,10 +30,13 @@ XMPB6 nbd g sb vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 p
 XRS vdd sb vss sky130_fd_pr__res_high_po w=0.35 l=180  $ one filter unit, gm times R near 2.7 at 27 C
 XMNB nbd nbd vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ tail unit, weak inversion at 0.5 uA
 
-* The start-up kick shorts the degeneration and the low-pass, so the tail comes up with the
-* core. Without the short the degenerated copy charged XCF too slowly at -40 C and the
-* starved first stage let VREF run to the supply after the kick.
-XMSR sb kickb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switch, 1 um keeps its drop under 10 mV
+* While the start-up kicks, two plain M_out units join the copy and a bypass shorts the
+* low-pass, so the tail comes up with the core. The degenerated copy alone charged XCF too
+* slowly at -40 C, and the starved first stage let VREF run to the supply after the kick.
+* Shorting the degeneration instead left the tail seven times too strong at ff_hot.
+XMSR sk kickb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switch, on while kicking
+XMPK1 nbd g sk vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ M_out unit, the copy of the design before degeneration
+XMPK2 nbd g sk vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ M_out unit
 
 * low-pass, 24 units in series
 XRF1 nbd nf1 vss sky130_fd_pr__res_high_po w=0.35 l=180  $ 4 MOhm with XCF, a pole near 4 kHz; 1 MOhm left 30 deg at 24 pF and ff_hot
@@ -67,5 +70,6 @@ XMSW nbd kick nbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.5
 Cw_iptat iptat vss 10f
 Cw_nbd nbd vss 5f
 Cw_sb sb vss 5f
+Cw_sk sk vss 3f
 Cw_nbias nbias vss 10f
 .ends ptat_mirror

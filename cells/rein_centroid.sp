@@ -10,7 +10,7 @@ Xopen vdd vss en vref vref vref nbias nbias iptat rein_centroid_open
 Xres vref va vb vc vtap vss res_array
 Xpnp va vc vss pnp_array
 Xquad va vb dp dn tail vss input_quad
-Xamp dp dn tail g vamp vcc vtap nbamp kickb en vdd vss amplifier
+Xamp dp dn tail g vamp vcc vtap nbamp kick en vdd vss amplifier
 Xmirror g kick kickb nbias iptat vdd vss ptat_mirror
 Xstart vref g kick kickb en vdd vss startup
 

@@ -16,8 +16,9 @@ XMNS2 ns vref vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=8 ad=0.16 as=0.16 pd=1.68
 * switch and sink drives
 * kick2 is the sink drive and has a high threshold, so on release the switch opens before the
 * sink lets go. With the sink on kick itself it fades first, the replica lifts g, and the part
-* parks at the trip at 125 C. kick2 and kickb are also ports: kick2 shorts the tail-bias
-* low-pass while the kick lasts, and kickb runs the first stage's tail.
+* parks at the trip at 125 C. kick2 and kickb are also ports: while the kick lasts, kick2
+* shorts the tail-bias low-pass and holds the first stage's load, and kickb adds plain units
+* to the tail-bias copy.
 XMPB kickb kick vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ plain inverter
 XMNB kickb kick vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=2 ad=0.16 as=0.16 pd=1.68 ps=1.68  $ plain inverter
 XMPC kick2 kickb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ strong pull-up for the high threshold

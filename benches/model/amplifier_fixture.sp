@@ -4,7 +4,7 @@
 * The loop then settles where the core would put it, and va - vb is the amplifier's offset.
 .subckt amplifier_fixture va vb vref drop icore iptat en vdd vss
 Xquad va vb dp dn tail vss input_quad
-Xamp dp dn tail g vref vref vtap nbias kickb en vdd vss amplifier
+Xamp dp dn tail g vref vref vtap nbias kick en vdd vss amplifier
 Xmirror g kick kickb nbias iptat vdd vss ptat_mirror
 Xstart vref g kick kickb en vdd vss startup
 Xload vref iptat vss next_stage
