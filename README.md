@@ -86,7 +86,7 @@ The project adds its own rows, from the same run and with the same netlists:
 
 The planted faults of the same run are each caught: a dead output device by psrr, the start-up sink on the wrong enable by startup, and the input pair drawn at a tenth of its area by the model's yield, which falls to 74 to 91% over the six runs, four of them under 90%.
 
-Each drawn block also signs off on its own (`signoff run signoff/CELL.toml`, SIGNOFF PASS in the same CI run): zero DRC errors in Magic and KLayout, an LVS match, and one row read from its extracted netlist. Three points of the drawing fall short of the plan and are stated here. The e1 lead of the PNP array leaves the centre between the e8 units, over their vss collector and base rings but over no e8 emitter. The resistor array's straps share one width and layer, but span 1, 3 or 5 unit pitches, because the ABBA order fixes which units each string joins. In the input quad, dp and dn run alike except where the two diagonals cross, where dp rises on metal2 and dn passes over it on metal4.
+Each drawn block also signs off on its own (`signoff run signoff/CELL.toml`, SIGNOFF PASS in the same CI run): zero DRC errors in Magic and KLayout, an LVS match, and one row read from its extracted netlist. Three points of the drawing fall short of the plan and are stated here. The e1 lead of the PNP array leaves the centre between the e8 units, over their vss collector and base rings but over no e8 emitter. The resistor array's straps share one width and layer but not one length, because the ABBA order fixes which units each string joins. Of its 45 straps, 22 span one unit pitch (1.17 um) and 21 span three. R2a's strap over R1 (ra11) spans five, and vb's, from R1 to the far end of R2b, spans 22. In the input quad, dp and dn run alike except where the two diagonals cross, where dp rises on metal2 and dn passes over it on metal4.
 
 | Block | Size | Wiring capacitance | Row | Figure, worst corner |
 |---|---|---|---|---|
@@ -113,7 +113,7 @@ The PSRR column includes each crossing at 125 C, and the start-up column -40 and
 
 ### Simulator tolerances
 
-Every simulation uses reltol 1e-5, abstol 1e-14 and vntol 1e-8, set once in signoff/common/tolerances.toml, which every configuration includes. `make convergence` reruns the operating and tempco benches at the three corners ten times tighter and prints both. On commit 934e4df, with the core extracted, neither VREF at 27 C nor the temperature coefficient moved at the printed resolution (1 uV and 0.0001 ppm/C) at any corner; at ff_hot, for example, VREF at 27 C is 1.240215 V and the coefficient 24.1688 ppm/C both ways. The ss_cold sweep has one kink near 85 C, 0.16 mV in the curve's second difference, at both tolerances. It follows the start-up's replica node, which floats while the kick is off, not the tolerances, and it is too small to see in the datasheet's curve.
+Every simulation uses reltol 1e-5, abstol 1e-14 and vntol 1e-8, set once in signoff/common/tolerances.toml, which every configuration includes. `make convergence` reruns the operating and tempco benches at the three corners ten times tighter and prints both. On commit 934e4df, with the core extracted, neither VREF at 27 C nor the temperature coefficient moved at the printed resolution at any corner. VREF comes from a measure, printed to seven significant digits (1 uV), and the coefficient from an echo, printed to six (0.0001 ppm/C for a figure between 10 and 100 ppm/C). At ff_hot, for example, VREF at 27 C is 1.240215 V and the coefficient 24.1688 ppm/C both ways. The ss_cold sweep has one kink near 85 C, 0.16 mV in the curve's second difference, at both tolerances. It follows the start-up's replica node, which floats while the kick is off, not the tolerances, and it is too small to see in the datasheet's curve.
 
 ## Using the project
 
