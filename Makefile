@@ -6,7 +6,7 @@ TYPICAL := operating tempco psrr loop noise
 LAYOUTS := pnp_array res_array input_quad
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout layout-plots run test signoff pending plots convergence crossings clean
+.PHONY: all netlists layout layout-plots run test signoff pending plots convergence crossings faults clean
 
 all: netlists layout test
 
@@ -45,6 +45,10 @@ signoff: netlists layout
 
 pending:
 	@cat signoff/pending
+
+# the planted-bug patches, rewritten against today's files after a circuit change
+faults:
+	$(PYTHON) tests/faults/regen.py
 
 # the operating and tempco figures at every corner, with the configured tolerances and ten times
 # tighter ones, side by side

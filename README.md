@@ -123,6 +123,7 @@ make layout     # the drawn core, build/layout/CELL.gds from layout/CELL.tcl
 make run        # the typical benches at tt: operating point, tempco, psrr, loop, noise
 make signoff    # signoff run signoff/rein_centroid.toml: every bench, corner and mismatch sample
 make plots      # the datasheet's curves from fresh runs (needs matplotlib)
+make faults     # the planted-bug patches of tests/faults, rewritten against today's files
 ```
 
 The project needs these tools, which the machine provides: ngspice, Magic, netgen and KLayout, the SkyWater sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command, which runs DRC, LVS and extraction of the drawn blocks, every bench at every corner, and the planted faults. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
