@@ -122,13 +122,13 @@ make test       # the pytest tests: netlists, the model, and the loop measures o
 make layout     # the drawn core, build/layout/CELL.gds from layout/CELL.tcl
 make run        # the typical benches at tt: operating point, tempco, psrr, loop, noise
 make signoff    # signoff run signoff/rein_centroid.toml: every bench, corner and mismatch sample
-make plots      # the datasheet's curves from fresh runs (needs matplotlib)
+make plots      # the datasheet's curves from fresh runs
 make faults     # the planted-bug patches of tests/faults, rewritten against today's files
 ```
 
 The project needs these tools, which the machine provides: ngspice, Magic, netgen and KLayout, the SkyWater sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command, which runs DRC, LVS and extraction of the drawn blocks, every bench at every corner, and the planted faults. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
-`.ci/run` installs what it needs (make and patch from Debian, pytest, numpy and scipy from PyPI), stops if one of the tools above or the PDK is missing, builds the netlists and the layouts, runs `make test`, runs `signoff run` on every configuration in signoff/, and prints signoff/pending. On an 8-core machine the whole CI run, in a fresh clone, took 2 min 21 s for commit f44a6ca.
+`.ci/run` installs what it needs (make and patch from Debian, pytest, numpy, scipy and matplotlib from PyPI), stops if one of the tools above or the PDK is missing, builds the netlists and the layouts, runs `make test`, runs `signoff run` on every configuration in signoff/, and prints signoff/pending. On an 8-core machine the whole CI run, in a fresh clone, took 2 min 21 s for commit f44a6ca.
 
 `make plots` runs the startup, psrr, loop, noise and model benches at the three corners and the yield bench on its two seeds, into build/plots/, and redraws the datasheet's curves with doc/plots.py. `make layout-plots` redraws the PNGs of the drawn blocks. `make convergence` and `make crossings` are the two runs described above.
 
