@@ -118,7 +118,7 @@ Every simulation uses reltol 1e-5, abstol 1e-14 and vntol 1e-8, set once in sign
 ## Using the project
 
 ```
-make test       # the pytest tests: netlists, the model, and the loop measures on known loops
+make test       # the pytest tests: netlists, the model, the loop and tempco measures on known curves, and the fault patches
 make layout     # the drawn core, build/layout/CELL.gds from layout/CELL.tcl
 make run        # the typical benches at tt: operating point, tempco, psrr, loop, noise
 make signoff    # signoff run signoff/rein_centroid.toml: every bench, corner and mismatch sample
@@ -141,7 +141,7 @@ The project needs these tools, which the machine provides: ngspice, Magic, netge
 | benches/ | ngspice testbenches; nominal.sp holds the recorded nominal VREF and load.sp the next-stage load; model/ holds the fixtures of the model's block benches |
 | model/ | the behavioural model: bandgap.py (the equations, noise and Monte Carlo), parameters.py (the parameter file), blocks.py (the block benches), and \_\_main\_\_.py (the model and yield commands) |
 | signoff/ | the models configuration, one analog configuration a drawn block, the unchanged copy of the locked limits, pending, common/ (the tolerances and the drawn blocks' corners, which the configurations include), and crossings/, used only by `make crossings` |
-| tests/ | pytest tests of the netlists, the model and the loop measures; tests/cases/ holds their inputs and tests/faults/ the planted-bug patches |
+| tests/ | pytest tests of the netlists, the model, the loop and tempco measures and the planted-bug patches; tests/cases/ holds their inputs and tests/faults/ the patches and regen.py, which rewrites them |
 | doc/ | datasheet, design review, design failures, curves and layout pictures |
 
 GDS, .mag and extraction output are built into build/ and never committed.
