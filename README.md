@@ -86,7 +86,7 @@ The project adds its own rows, from the same run and with the same netlists:
 
 The planted faults of the same run are each caught: a dead output device by psrr, the start-up sink on the wrong enable by startup, and the input pair drawn at a tenth of its area by the model's yield, which falls to 74 to 91% over the six runs, four of them under 90%.
 
-Each drawn block also signs off on its own (`signoff run signoff/CELL.toml`, SIGNOFF PASS in the same CI run): zero DRC errors in Magic and KLayout, an LVS match, and one row read from its extracted netlist. Three points of the drawing fall short of the plan and are stated here. The e1 lead of the PNP array leaves the centre between the e8 units, over their vss collector and base rings but over no e8 emitter. The resistor array's straps share one width and layer, but span 1, 3 or 5 unit pitches, because the ABBA order fixes which units each string joins. In the input quad, dp and dn run alike except where the two diagonals cross, where dp rises on metal2 and dn passes over it on metal4.
+Each drawn block also signs off on its own (`signoff run signoff/CELL.toml`, SIGNOFF PASS in the same CI run): zero DRC errors in Magic and KLayout, an LVS match, and one row read from its extracted netlist. Three points of the drawing fall short of the plan and are stated here. The e1 lead of the PNP array leaves the centre between the e8 units, over their vss collector and base rings but over no e8 emitter. The resistor array's straps share one width and layer but not one length, because the ABBA order fixes which units each string joins. Of its 45 straps, 22 span one unit pitch (1.17 um) and 21 span three. R2a's strap over R1 (ra11) spans five, and vb's, from R1 to the far end of R2b, spans 22. In the input quad, dp and dn run alike except where the two diagonals cross, where dp rises on metal2 and dn passes over it on metal4.
 
 | Block | Size | Wiring capacitance | Row | Figure, worst corner |
 |---|---|---|---|---|
@@ -113,21 +113,22 @@ The PSRR column includes each crossing at 125 C, and the start-up column -40 and
 
 ### Simulator tolerances
 
-Every simulation uses reltol 1e-5, abstol 1e-14 and vntol 1e-8, set once in signoff/common/tolerances.toml, which every configuration includes. `make convergence` reruns the operating and tempco benches at the three corners ten times tighter and prints both. On commit 934e4df, with the core extracted, neither VREF at 27 C nor the temperature coefficient moved at the printed resolution (1 uV and 0.0001 ppm/C) at any corner; at ff_hot, for example, VREF at 27 C is 1.240215 V and the coefficient 24.1688 ppm/C both ways. The ss_cold sweep has one kink near 85 C, 0.16 mV in the curve's second difference, at both tolerances. It follows the start-up's replica node, which floats while the kick is off, not the tolerances, and it is too small to see in the datasheet's curve.
+Every simulation uses reltol 1e-5, abstol 1e-14 and vntol 1e-8, set once in signoff/common/tolerances.toml, which every configuration includes. `make convergence` reruns the operating and tempco benches at the three corners ten times tighter and prints both. On commit 934e4df, with the core extracted, neither VREF at 27 C nor the temperature coefficient moved at the printed resolution at any corner. VREF comes from a measure, printed to seven significant digits (1 uV), and the coefficient from an echo, printed to six (0.0001 ppm/C for a figure between 10 and 100 ppm/C). At ff_hot, for example, VREF at 27 C is 1.240215 V and the coefficient 24.1688 ppm/C both ways. The ss_cold sweep has one kink near 85 C, 0.16 mV in the curve's second difference, at both tolerances. It follows the start-up's replica node, which floats while the kick is off, not the tolerances, and it is too small to see in the datasheet's curve.
 
 ## Using the project
 
 ```
-make test       # the pytest tests: netlists, the model, and the loop measures on known loops
+make test       # the pytest tests: netlists, the model, the loop and tempco measures on known curves, and the fault patches
 make layout     # the drawn core, build/layout/CELL.gds from layout/CELL.tcl
 make run        # the typical benches at tt: operating point, tempco, psrr, loop, noise
 make signoff    # signoff run signoff/rein_centroid.toml: every bench, corner and mismatch sample
-make plots      # the datasheet's curves from fresh runs (needs matplotlib)
+make plots      # the datasheet's curves from fresh runs
+make faults     # the planted-bug patches of tests/faults, rewritten against today's files
 ```
 
 The project needs these tools, which the machine provides: ngspice, Magic, netgen and KLayout, the SkyWater sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command, which runs DRC, LVS and extraction of the drawn blocks, every bench at every corner, and the planted faults. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
-`.ci/run` installs what it needs (make and patch from Debian, pytest, numpy and scipy from PyPI), stops if one of the tools above or the PDK is missing, builds the netlists and the layouts, runs `make test`, runs `signoff run` on every configuration in signoff/, and prints signoff/pending. On an 8-core machine the whole CI run, in a fresh clone, took 2 min 21 s for commit f44a6ca.
+`.ci/run` installs what it needs (make and patch from Debian, pytest, numpy, scipy and matplotlib from PyPI), stops if one of the tools above or the PDK is missing, builds the netlists and the layouts, runs `make test`, runs `signoff run` on every configuration in signoff/, and prints signoff/pending. On an 8-core machine the whole CI run, in a fresh clone, took 2 min 21 s for commit f44a6ca.
 
 `make plots` runs the startup, psrr, loop, noise and model benches at the three corners and the yield bench on its two seeds, into build/plots/, and redraws the datasheet's curves with doc/plots.py. `make layout-plots` redraws the PNGs of the drawn blocks. `make convergence` and `make crossings` are the two runs described above.
 
@@ -140,7 +141,7 @@ The project needs these tools, which the machine provides: ngspice, Magic, netge
 | benches/ | ngspice testbenches; nominal.sp holds the recorded nominal VREF and load.sp the next-stage load; model/ holds the fixtures of the model's block benches |
 | model/ | the behavioural model: bandgap.py (the equations, noise and Monte Carlo), parameters.py (the parameter file), blocks.py (the block benches), and \_\_main\_\_.py (the model and yield commands) |
 | signoff/ | the models configuration, one analog configuration a drawn block, the unchanged copy of the locked limits, pending, common/ (the tolerances and the drawn blocks' corners, which the configurations include), and crossings/, used only by `make crossings` |
-| tests/ | pytest tests of the netlists, the model and the loop measures; tests/cases/ holds their inputs and tests/faults/ the planted-bug patches |
+| tests/ | pytest tests of the netlists, the model, the loop and tempco measures and the planted-bug patches; tests/cases/ holds their inputs and tests/faults/ the patches and regen.py, which rewrites them |
 | doc/ | datasheet, design review, design failures, curves and layout pictures |
 
 GDS, .mag and extraction output are built into build/ and never committed.
