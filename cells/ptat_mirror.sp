@@ -18,8 +18,8 @@ XMPI10 iptat g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.
 * copies three times, about 0.5 uA at 27 C
 * The tail copies g, so more tail current pulls g down, which raises the tail again. With plain
 * mirrors the exponential laws of the load diode and of this copy cancel, and that loop's DC
-* gain came out near one (1.02 at ff_hot). The resistor drops about 90 mV at 27 C and takes the
-* DC gain to about a third, and nbias reaches the tail through a 4 kHz low-pass that keeps the
+* gain came out at 0.83 to 1.02 over the corners. The resistor drops about 90 mV at 27 C and
+* takes it to 0.54 to 0.79, and nbias reaches the tail through a 4 kHz low-pass that keeps the
 * rest of the loop out of the main loop's band up to four times the specified load.
 XMPB1 nbd g sb vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ M_out unit, six so that each runs deeper in weak inversion
 XMPB2 nbd g sb vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ M_out unit
@@ -27,7 +27,7 @@ XMPB3 nbd g sb vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 p
 XMPB4 nbd g sb vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ M_out unit
 XMPB5 nbd g sb vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ M_out unit
 XMPB6 nbd g sb vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ M_out unit
-XRS vdd sb vss sky130_fd_pr__res_high_po w=0.35 l=180  $ one filter unit, gm times R near 2.7 at 27 C
+XRS vdd sb vss sky130_fd_pr__res_high_po w=0.35 l=180  $ one filter unit, 166 kOhm
 XMNB nbd nbd vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ tail unit, weak inversion at 0.5 uA
 
 * While the start-up kicks, two plain M_out units join the copy and a bypass shorts the
