@@ -6,7 +6,7 @@ TYPICAL := operating tempco psrr loop noise
 LAYOUTS := pnp_array res_array input_quad
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout layout-plots run test signoff pending plots convergence crossings faults clean
+.PHONY: all netlists layout layout-plots run test signoff pending plots convergence crossings faults force clean
 
 all: netlists layout test
 
@@ -76,6 +76,34 @@ crossings: netlists layout
 		--corner ss_low_rc,ff_high_rc,sf_cold,fs_cold --samples 0 --out build/crossings/passives_and_skew
 	-signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner ss_cold --at vdd=2.0 --samples 0 --out build/crossings/ss_2v0
 	-signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner ff_hot --at vdd=1.6 --samples 0 --out build/crossings/ff_1v6
+
+# Recorded runs for the datasheet, outside CI: 1 uA forced into VREF for 50 us, then a resistor
+# of 10 or 50 kOhm from VREF to a source at nominal VREF. Each table line is a run's figures, and
+# a figure missing from a run's log stops the target.
+FORCE := signoff/force/rein_centroid_force.toml
+CORNERS := tt,ss_cold,ff_hot
+figures = awk -v label="$(1)" -v names='$(2)' 'BEGIN { count = split(names, name) } \
+	$$2 == "=" { value[$$1] = $$3 } \
+	END { line = label; for (i = 1; i <= count; i++) { \
+		if (!(name[i] in value)) { print "no " name[i] " in " FILENAME >"/dev/stderr"; exit 1 } \
+		line = line " " value[name[i]] }; print line }'
+
+force: netlists layout
+	@mkdir -p build/force
+	signoff sim $(FORCE) force --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/force/current >build/force/current.log
+	signoff sim $(FORCE) force_resistor --corner $(CORNERS) --at load_ohms=10k,50k --samples 0 -j $(JOBS) \
+		--out build/force/resistor >build/force/resistor.log
+	@{ echo corner vref_forced_V iptat_forced_uA recover_us; \
+	for corner in tt ss_cold ff_hot; do \
+		$(call figures,$$corner,vref_forced iptat_forced_ua force_recover_us) \
+			build/force/current/spec/force/$$corner/run.log || exit 1; \
+	done; } >build/force/current.txt
+	@{ echo corner resistor vref_V vref_min_V vref_max_V iptat_uA iptat_min_uA iptat_max_uA into_vref_uA; \
+	for corner in tt ss_cold ff_hot; do for ohms in 10k 50k; do \
+		$(call figures,$$corner $$ohms,vref_on vref_on_min vref_on_max iptat_on_ua iptat_on_min_ua iptat_on_max_ua inflow_ua) \
+			build/force/resistor/spec/force_resistor/$${corner}_load_ohms_$$ohms/run.log || exit 1; \
+	done; done; } >build/force/resistor.txt
+	@column -t build/force/current.txt; echo; column -t build/force/resistor.txt
 
 clean:
 	rm -rf build

@@ -130,7 +130,7 @@ The project needs these tools, which the machine provides: ngspice, Magic, netge
 
 `.ci/run` installs what it needs (make and patch from Debian, pytest, numpy, scipy and matplotlib from PyPI), stops if one of the tools above or the PDK is missing, builds the netlists and the layouts, runs `make test`, runs `signoff run` on every configuration in signoff/, and prints signoff/pending. On an 8-core machine the whole CI run, in a fresh clone, took 2 min 21 s for commit f44a6ca.
 
-`make plots` runs the startup, psrr, loop, noise and model benches at the three corners and the yield bench on its two seeds, into build/plots/, and redraws the datasheet's curves with doc/plots.py. `make layout-plots` redraws the PNGs of the drawn blocks. `make convergence` and `make crossings` are the two runs described above.
+`make plots` runs the startup, psrr, loop, noise and model benches at the three corners and the yield bench on its two seeds, into build/plots/, and redraws the datasheet's curves with doc/plots.py. `make layout-plots` redraws the PNGs of the drawn blocks. `make convergence` and `make crossings` are the two runs described above. `make force` forces 1 uA into VREF for 50 us, and then ties VREF through 10 or 50 kOhm to a source at nominal VREF, at the three corners into build/force/, and prints VREF and IPTAT for each run.
 
 ## Layout of the project
 
@@ -140,7 +140,7 @@ The project needs these tools, which the machine provides: ngspice, Magic, netge
 | layout/ | one Magic Tcl script a drawn block, and png.py for their pictures; the scripts read the kit's device generators |
 | benches/ | ngspice testbenches; nominal.sp holds the recorded nominal VREF and load.sp the next-stage load; model/ holds the fixtures of the model's block benches |
 | model/ | the behavioural model: bandgap.py (the equations, noise and Monte Carlo), parameters.py (the parameter file), blocks.py (the block benches), and \_\_main\_\_.py (the model and yield commands) |
-| signoff/ | the models configuration, one analog configuration a drawn block, the unchanged copy of the locked limits, pending, common/ (the tolerances and the drawn blocks' corners, which the configurations include), and crossings/, used only by `make crossings` |
+| signoff/ | the models configuration, one analog configuration a drawn block, the unchanged copy of the locked limits, pending, common/ (the tolerances and the drawn blocks' corners, which the configurations include), crossings/, used only by `make crossings`, and force/, used only by `make force` |
 | tests/ | pytest tests of the netlists, the model, the loop and tempco measures and the planted-bug patches; tests/cases/ holds their inputs and tests/faults/ the patches and regen.py, which rewrites them |
 | doc/ | datasheet, design review, design failures, curves and layout pictures |
 
