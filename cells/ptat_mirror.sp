@@ -33,7 +33,7 @@ XMNB nbd nbd vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=
 * While the start-up kicks, two plain M_out units join the copy and a bypass shorts the
 * low-pass, so the tail comes up with the core. The degenerated copy alone charged XCF too
 * slowly at -40 C, and the starved first stage let VREF run to the supply after the kick.
-* Shorting the degeneration instead left the tail seven times too strong at ff_hot.
+* Shorting the degeneration instead left the tail several times too strong at ff_hot.
 XMSR sk kickb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switch, on while kicking
 XMPK1 nbd g sk vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ M_out unit, the copy of the design before degeneration
 XMPK2 nbd g sk vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ M_out unit

@@ -102,12 +102,16 @@ def psrr():
 
 
 def loop():
-    figure, (gain_axes, phase_axes) = plt.subplots(2, 1, sharex=True, figsize=(5, 3.2))
+    figure, (gain_axes, phase_axes) = plt.subplots(2, 1, sharex=True, figsize=(5, 3.6))
+    # the specified 6 pF filter solid, half and four times it dotted and dashed
+    loads = (("_filter_pf_3", ":", "3 pF"), ("", "-", "6 pF"), ("_filter_pf_24", "--", "24 pF"))
     for corner in CORNERS:
-        # wrdata repeats the frequency column before each vector
-        data = table(RUNS / "loop" / corner / "loop_curve.txt")
-        gain_axes.semilogx(data[:, 0], data[:, 1], color=COLOURS[corner], label=corner)
-        phase_axes.semilogx(data[:, 2], data[:, 3], color=COLOURS[corner], label=corner)
+        for suffix, style, load in loads:
+            # wrdata repeats the frequency column before each vector
+            data = table(RUNS / "loop" / f"{corner}{suffix}" / "loop_curve.txt")
+            label = f"{corner}, {load}"
+            gain_axes.semilogx(data[:, 0], data[:, 1], style, color=COLOURS[corner], label=label)
+            phase_axes.semilogx(data[:, 2], data[:, 3], style, color=COLOURS[corner], label=label)
     gain_axes.axhline(0, color="black", linewidth=0.6)
     phase_axes.axhline(-180, color="black", linewidth=0.6)
     gain_axes.set_ylabel("gain (dB)")
@@ -116,7 +120,7 @@ def loop():
     gain_axes.set_title("Loop gain at the amplifier output, extracted core", fontsize=10)
     for axes in (gain_axes, phase_axes):
         axes.grid(True, which="both", alpha=0.3)
-    gain_axes.legend(fontsize=7)
+    gain_axes.legend(fontsize=5, ncol=3)
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "loop.png", dpi=100)
 
