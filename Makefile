@@ -69,7 +69,7 @@ convergence: netlists layout
 # transistor corners, the skew processes when cold, and each extreme process at the other end
 # of the supply range. Rows that hold only at tt miss at these corners, and signoff sim then
 # exits non-zero, so make goes on past each run (the leading -) and every figure is printed.
-CROSSING_BENCHES := operating psrr loop tail_loop miller_loop startup enable latch
+CROSSING_BENCHES := operating psrr loop tail_loop miller_loop startup enable ramp step latch
 
 crossings: netlists layout
 	-signoff sim signoff/crossings/rein_centroid_crossings.toml $(CROSSING_BENCHES) \

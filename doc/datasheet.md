@@ -8,7 +8,7 @@ Figures come from three sources, and each table and curve says which:
 - **Model.** The Python behavioural model of VREF(T), built from block benches at the same corner, gives the yield and the one-sigma spread over many parts.
 - **Estimate from .noise.** ngspice's small-signal noise analysis, on the same netlists.
 
-Every figure in the tables comes from the `signoff run signoff/rein_centroid.toml` of the CI run of commit f44a6ca, and every curve from `make plots` on the same commit.
+Every figure in the tables comes from `signoff run signoff/rein_centroid.toml` on commit ebcca4e, and every curve from `make plots` on the same commit, unless a table names another run. The commits after ebcca4e change only documents.
 
 ## Pins
 
@@ -17,7 +17,7 @@ Every figure in the tables comes from the `signoff run signoff/rein_centroid.tom
 | vdd | supply | 1.6 to 2.0 V |
 | vss | ground | substrate and PNP collectors |
 | en | input | VDD-level CMOS; high enables, low turns every branch off and discharges VREF |
-| vref | output | about 1.24 V, into a MOS gate and a 6 pF cap_mim_m3_1 filter |
+| vref | output | about 1.24 V, into a MOS gate and a 6 pF cap_mim_m3_1 filter (3 to 24 pF allowed); no DC load |
 | iptat | output | 2.5 uA at 27 C, PTAT, sourced from VDD into the next stage's NMOS diode |
 
 ## How it works
@@ -26,9 +26,9 @@ An 8:1 pair of pnp_05v5 transistors sits at the bottom of two resistor branches.
 
 An amplifier offset Vos moves VREF by about 13 Vos, not by 1 + R2/R1 = 12, because each PNP's small-signal resistance (96 kOhm at 27 C) adds to the resistors. The input pair is nfet_01v8_lvt in a cross-coupled quad of 500 um2 a side, which holds the offset near 0.36 mV one sigma.
 
-The amplifier has NMOS cascodes whose gates are biased from a tap on R2a through a 2 MOhm, 0.47 pF low-pass, and an lvt PMOS mirror load. Its second stage is M_out, a PMOS from VDD whose only load is the core. Miller compensation (2.9 pF) runs from VREF into the source of the output-side cascode, so g follows the load and VDD, not VREF. Small feed-forward capacitors across R2a and R2b add phase lead. Ten copies of M_out's unit give IPTAT, and two more feed an NMOS diode whose voltage reaches the first stage's tail through a 16 kHz low-pass, so the tail is PTAT and the loop's crossover holds over temperature.
+The amplifier has NMOS cascodes whose gates are biased from a tap on R2a through a 2 MOhm, 0.47 pF low-pass, and an lvt PMOS mirror load. Its second stage is M_out, a PMOS from VDD whose only load is the core. Miller compensation (2.9 pF) runs from VREF into the source of the output-side cascode, so g follows the load and VDD, not VREF. Small feed-forward capacitors across R2a and R2b add phase lead. Ten copies of M_out's unit give IPTAT, and six more, over a shared 166 kOhm source resistor, feed an NMOS diode whose voltage reaches the first stage's tail through a 4 kHz low-pass, so the tail is PTAT and the loop's crossover holds over temperature. The resistor and the low-pass keep the positive loop through the tail (more tail current pulls g down, which raises the tail) well under one, so the main loop keeps its phase margin from half to four times the specified filter.
 
-At power-up a sense inverter watches VREF. Below about 0.9 V it ties g to a replica of M_out that a long NMOS stack pulls current from, so M_out starts with a bounded current and VREF rises from below. During that kick the first stage's tail is open and its bias low-pass is shorted, so the amplifier takes over as the kick lets go. While EN is low, g and the load's diode node are held at VDD and VREF is discharged.
+At power-up a sense inverter watches VREF. Below about 0.9 V it ties g to a replica of M_out that a long NMOS stack pulls current from, so M_out starts with a bounded current and VREF rises from below. During that kick the first stage runs with its load's output side cut off g and its load's diode held near its operating point, and the tail's bias low-pass is shorted, so the amplifier is balanced and takes over as the kick lets go. VREF then settles from below, within 0.5% of its final value at every corner. While EN is low, g and the load's diode node are held at VDD and VREF is discharged.
 
 ## Characteristics
 
@@ -36,27 +36,33 @@ Extracted core. tt is 1.8 V and 27 C, ss_cold is ss at 1.6 V and -40 C with high
 
 | Parameter | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
-| VREF at the corner's supply and temperature | 1.2418 | 1.2388 | 1.2355 | V |
-| VREF at 27 C, from the temperature sweep | 1.2418 | 1.2434 | 1.2402 | V |
-| IPTAT | 2.453 | 1.774 | 3.512 | uA |
-| Supply current | 5.15 | 3.63 | 7.56 | uA |
-| Box temperature coefficient, -40 to 125 C | 23.6 | 23.4 | 24.2 | ppm/C |
-| PSRR at 10 kHz | 51.1 | 49.3 | 51.5 | dB |
-| Loop phase margin, 6 pF load | 68.4 | 80.8 | 57.9 | deg |
-| Loop gain margin | 18.7 | 19.3 | 17.5 | dB |
-| Start-up after a 10 us ramp, at -40 / 125 C | 24.3 / 21.4 | 38.0 / 32.4 | 19.3 / 14.7 | us |
-| Re-enable after 10 us of disable | 26.2 | 34.9 | 18.2 | us |
-| Output noise, 10 Hz to 100 kHz, estimate from .noise | 442 | 407 | 491 | uVrms |
-| VREF over mismatch, mean plus and minus three sigma, 27 C, 1.8 V | -1.16 to 1.13 | -1.06 to 1.29 | -1.25 to 0.98 | % of nominal |
+| VREF at the corner's supply and temperature | 1.2404 | 1.2374 | 1.2351 | V |
+| VREF at 27 C, from the temperature sweep | 1.2418 | 1.2434 | 1.2403 | V |
+| IPTAT | 2.447 | 1.767 | 3.511 | uA |
+| Supply current | 5.33 | 3.87 | 7.88 | uA |
+| Box temperature coefficient, -40 to 125 C | 23.6 | 22.5 | 24.1 | ppm/C |
+| PSRR at 10 kHz | 48.8 | 46.4 | 50.2 | dB |
+| Loop crossover, 6 pF load | 80 | 58 | 100 | kHz |
+| Loop phase margin, 3 / 6 / 24 pF load | 87.0 / 83.5 / 64.6 | 92.3 / 90.0 / 75.8 | 77.6 / 73.5 / 54.2 | deg |
+| Loop gain margin, 6 pF load | 17.6 | 18.4 | 16.3 | dB |
+| Largest swing after a 50 nA load step | 1.65 | 1.62 | 1.70 | mV |
+| Error 20 us after a 50 nA load step | 0.040 | 0.041 | 0.026 | % |
+| Start-up after a 10 us ramp, at -40 / 125 C | 30.2 / 19.3 | 39.3 / 28.3 | 25.9 / 12.8 | us |
+| Peak above final after a 10 us ramp, at -40 / 125 C | 0.009 / 0.008 | 0.010 / 0.008 | 0.005 / 0.005 | % |
+| Re-enable after 10 us of disable | 28.0 | 39.0 | 15.7 | us |
+| Peak above final after re-enable | 0.014 | 0.012 | 0.007 | % |
+| Peak above final during a 1 ms supply ramp | 0.35 | 0.07 | 0.47 | % |
+| Output noise, 10 Hz to 100 kHz, estimate from .noise | 421 | 394 | 458 | uVrms |
+| VREF over mismatch, mean plus and minus three sigma, 27 C, 1.8 V | -1.14 to 1.12 | -1.10 to 1.21 | -1.19 to 1.03 | % of nominal |
 
 | Parameter | Value | Condition |
 |---|---|---|
-| Nominal VREF | 1.241773 V | tt, 27 C, 1.8 V |
-| Amplifier input offset, one sigma | 0.366 mV | tt, 30 seeds |
-| PSRR at 10 kHz when hot | 49.3 dB | ss, 1.6 V, 125 C |
-| Start-up over 10 mismatch seeds | 34.2 to 42.0 us | ss_cold |
-| Re-enable over 10 mismatch seeds | 33.9 to 36.5 us | ss_cold |
-| Supply current disabled | 26 nA worst | ff_hot |
+| Nominal VREF | 1.240411 V | tt, 27 C, 1.8 V |
+| Amplifier input offset, one sigma | 0.361 mV | tt, 30 seeds |
+| PSRR at 10 kHz when hot | 45.1 dB | ss, 1.6 V, 125 C |
+| Start-up over 10 mismatch seeds | 32.6 to 42.3 us | ss_cold |
+| Re-enable over 10 mismatch seeds | 33.1 to 41.7 us | ss_cold |
+| Supply current disabled | 37 nA worst | ff_hot |
 
 The noise is more than twice the 200 uVrms goal. The 1x PNP's flicker noise and R1's thermal noise dominate at this current density, and they reach the output multiplied by 11 to 13.
 
@@ -66,26 +72,30 @@ The model gives VREF(T) for each of 5000 drawn parts from the sigmas of its bloc
 
 | Figure, model | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Yield, within 2% from -40 to 125 C at 1.6 V | 99.92 to 99.98% | 99.94 to 100% | 99.84 to 99.98% |
-| Lower bound of the yield, 95% confidence | 99.80% | 99.83% | 99.69% |
-| VREF one sigma at 27 C | 4.6 to 6.1 mV | 4.8 to 6.3 mV | 4.5 to 5.9 mV |
-| Amplifier offset one sigma, from 80 amplifiers | 0.35 to 0.47 mV | 0.36 to 0.48 mV | 0.34 to 0.45 mV |
+| Yield, within 2% from -40 to 125 C at 1.6 V | 100% | 100% | 99.98 to 100% |
+| Lower bound of the yield, 95% confidence | 99.93% | 99.93% | 99.89% |
+| VREF one sigma at 27 C | 4.2 to 4.5 mV | 4.3 to 4.7 mV | 4.1 to 4.4 mV |
+| Amplifier offset one sigma, from 80 amplifiers | 0.31 to 0.34 mV | 0.32 to 0.35 mV | 0.30 to 0.33 mV |
 | Resistor unit one sigma, from 64 arrays | 0.157 to 0.159% | 0.157 to 0.159% | 0.157 to 0.159% |
-| Largest difference from the transistors' VREF(T) | 0.063 mV | 0.043 mV | 0.076 mV |
+| Largest difference from the transistors' VREF(T) | 0.063 mV | 0.043 mV | 0.075 mV |
 
-The range in each cell spans the two seeds. The one-sigma spread of VREF at 27 C, 4.5 to 6.3 mV, sits at the specification's budget of about 6 mV, and most of it is the amplifier's offset times 13. The model's VREF(T) agrees with the transistors' to within 0.08 mV at every corner, against the 3 mV allowed.
+The range in each cell spans the two seeds. The one-sigma spread of VREF at 27 C, 4.1 to 4.7 mV, sits under the specification's budget of about 6 mV, and most of it is the amplifier's offset times 13. The model's VREF(T) agrees with the transistors' to within 0.08 mV at every corner, against the 3 mV allowed.
 
-### Start-up overshoot
+### Load on VREF
 
-After the kick lets go, VREF can overshoot its final value before it settles. The startup bench gives, with the extracted core:
+VREF must drive only a MOS gate and a capacitor of 3 to 24 pF. M_out is the core's only source and its current is the PTAT current, so VREF can't sink current and any DC load moves IPTAT and the first stage's tail with it. A load that sinks current from VREF adds to M_out's current and to IPTAT. A load that feeds VREF turns M_out off, and with it IPTAT, the tail and the amplifier. The start-up senses VREF only, so it does not kick while the load holds VREF near its value. The forced-current and resistive-load runs of `make force` (commit 78693a1, the same circuit as ebcca4e, extracted core) show both:
 
-| Corner | -40 C | 125 C |
-|---|---|---|
-| tt | 0% | 0% |
-| ss_cold | 0% | 0% |
-| ff_hot | 6.2% (76 mV) | 4.8% (59 mV) |
+| Run | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 1 uA forced into VREF for 50 us: VREF while forced | 1.93 V | 2.10 V | 1.63 V |
+| the same: IPTAT while forced | 0.00 uA | 0.00 uA | 0.04 uA |
+| the same: time from the removal until VREF stays within 1% | 38.8 us | 36.0 us | 36.9 us |
+| 10 kOhm to a source at nominal VREF: VREF | 1.2417 V | 1.2370 V | 1.2357 to 1.2387 V |
+| the same: IPTAT | 3.10 uA | 0.00 uA | 1.10 to 2.67 uA |
+| 50 kOhm to a source at nominal VREF: VREF | 1.2418 V | 1.2390 V | 1.2359 V |
+| the same: IPTAT | 2.59 uA | 1.63 uA | 3.06 uA |
 
-The LDO and the brown-out comparator see this overshoot for a few microseconds after start-up at the fast corner.
+Ranges are the lowest and highest over the last 2 ms of a 3 ms hold; at ff_hot with 10 kOhm the part cycles between on and off. With 1 uA forced in, VREF at ss_cold sits above the 1.6 V supply, held by the junctions of the devices on VREF.
 
 ## Curves
 
@@ -99,7 +109,7 @@ The model's 5000 parts at 1.6 V on the corner and seed with the lowest yield (ff
 
 ![Start-up](startup.png)
 
-VREF after a 10 us supply ramp at each corner, at -40 and 125 C, extracted core, from the startup bench of `make plots`.
+VREF after a 10 us supply ramp at each corner, at -40 and 125 C, extracted core, from the startup bench of `make plots`. VREF comes up from below and settles without overshoot. Where the kick lets go before the input pair is fully biased (ff_hot and ss_cold at -40 C), VREF pauses or dips for a few microseconds below the kick's trip on the way up.
 
 ![PSRR](psrr.png)
 
@@ -107,7 +117,7 @@ Supply rejection at VREF against frequency at the three corners, extracted core,
 
 ![Loop gain](loop.png)
 
-Loop gain and phase by Middlebrook injection at the amplifier output with the 6 pF load, extracted core, from the loop bench of `make plots`. The crossover is near 100 kHz, and the gain stays at least 17 dB under one wherever the phase is past -180 degrees.
+Loop gain and phase by Middlebrook injection at the amplifier output with the filter at 3 pF (dotted), the specified 6 pF (solid) and 24 pF (dashed), extracted core, from the loop bench of `make plots`. The crossover is 58 to 100 kHz and moves little with the load, and the phase stays above -126 degrees everywhere below it. The gain stays at least 13 dB under one wherever the phase is past -180 degrees.
 
 ![Output noise](noise.png)
 

@@ -123,3 +123,42 @@ In a trial run outside signoff, a seed line placed after the corner's header lef
 ### Offset gain taken as twelve
 
 The model's first test expected a 1 mV offset to move VREF by 1 + R2/R1 = 12 mV. The model gave 13.0 mV, and the model was right. Each PNP's re = VT/I (96 kOhm at 27 C) sits in series with R1 and with R2, so the gain is (1 + re/R2)(1 + (R2 + re)/R1), which is 13.03 for the ideal core of the test. The test now derives that figure, and the same factor sets how far each string's error moves VREF.
+
+## Loop and start-up beyond the specified conditions
+
+These notes come from the review of the loop and start-up beyond the rows' conditions. Unless a note says otherwise, the figures come from the project's benches with the PNP array, the resistor array and the input quad extracted and the other blocks as schematics, run with `signoff sim` while designing; the loop figures at 3 and 24 pF are the loop bench with its `filter_pf` parameter.
+
+### Tail loop with a DC gain near one
+
+With the filter at 24 pF the phase margin was 20.1 degrees at tt and 10.4 at ff_hot, and the phase at ff_hot already sat at -126 degrees at 10 Hz. The tail copies g through the bias mirror, and the pair's output follows the load diode's Vsg when the tail moves, so the two exponential laws cancel and the positive tail loop's DC gain comes out near one. We read it from the main loop's gain at 1 mHz, live and with the tail frozen by 1 F on nbias: 0.84 at tt, 0.83 at ss_cold and 1.02 at ff_hot. At ff_hot that is an open-loop pole in the right half-plane and a conditionally stable loop. Four attempts:
+
+| Attempt | Phase margin at 3 / 6 / 24 pF, tt | ss_cold | ff_hot | What went wrong |
+|---|---|---|---|---|
+| Low-pass on nbias from 1 to 4 MOhm (4 kHz) | 86.6 / 82.8 / 61.0 | 92.2 / 89.6 / 72.9 | 77.7 / 73.5 / 51.4 | rows met, but the DC gain stayed at 1.02 and the phase at 10 Hz at -125 degrees at ff_hot |
+| plus eight bias units over one 166 kOhm resistor, a fourth tail unit | 81.1 / 75.9 / 54.7 | 89.0 / 84.9 / 65.8 | 73.4 / 68.7 / 49.7 | the tail grew to 2.45 uA, the crossover to 135 kHz and the supply current from 5.15 to 5.82 uA |
+| six degenerated units, three tail units, back to 1 MOhm | 82.5 / 76.3 / 40.5 | 90.1 / 86.3 / 59.1 | 72.6 / 65.8 / 29.5 | degeneration alone leaves the rest of the loop in band |
+| six degenerated units, three tail units, 4 MOhm | 87.4 / 84.1 / 65.8 | 92.5 / 90.3 / 76.7 | 78.7 / 75.0 / 56.1 | kept |
+
+With the kept version the tail loop's DC gain is 0.54 at tt, 0.79 at ss_cold and 0.58 at ff_hot, and the lowest phase below the crossover is the phase at the crossover itself. With 60 pF the phase margin is 42.6 degrees at tt and 34.6 at ff_hot, and a 50 nA load step at ff_hot with 60 pF swings VREF by 1.0 mV and settles with no ringing that the step bench can see.
+
+The degenerated copy costs supply rejection, because its current now follows VDD through the resistor. PSRR at 10 kHz went from 51.1, 49.3 and 51.5 dB at tt, ss_cold and ff_hot to 50.1, 47.7 and 51.2 dB, and at ss, 1.6 V and 125 C from 49.3 to 46.1 dB, still 6 dB over the 40 dB row. A larger resistor would take the tail loop's gain further down and the rejection further with it.
+
+### Start-up with the degenerated bias
+
+The first runs with the degenerated copy overshot badly: VREF peaked 39% above final at tt and -40 C and 54% at ff_hot and -40 C, and the start-up took 70 us at tt. The degenerated copy gives only about 1 uA while the kick holds g, which charged the 10 pF on nbias too slowly, and the tail was still starved when the kick let go. Nothing then pulled g up, and VREF ran to the supply. Shorting the degeneration while kicking fixed -40 C but charged nbias for about three times the kick current, and the tail came out of the kick several times too strong at ff_hot (nbias 70 to 130 mV over its final value), with VREF 15% high at ff_hot and -40 C and 8% at 125 C. Two plain M_out units that join the copy only while kicking charge nbias for the same current as the design before degeneration did.
+
+### Overshoot after the kick
+
+The landed design overshot by 6.2% at ff_hot and -40 C (4.8% at 125 C) in the startup bench, and by 12.7% at ff with high R and C in the review's runs. During the kick the first stage was off and the load's diode d2 sat at VDD. When the kick let go, the dp side pulled g down with nothing against it until the tail had brought d2 down through its 3 pF of gate, and VREF rose at up to 0.36 V/us meanwhile. Attempts, on the startup bench at the three corners and both temperature ends:
+
+1. d2 tied to g through a short switch while kicking. The load's two sides then carry the kick current as diodes beside the replica, M_out gets a fifth of it, and the kick stalled below the trip at four of the six runs.
+2. The same through a long switch (0.42/20). The overshoot at -40 C was gone, but at ss_cold the start-up took 80 us and at ff_hot and 125 C VREF peaked 10.7% high.
+3. A resistor-defined kick current, with the tie of attempt 1, to keep the kick's spread over the corners smaller. The kick stalled at ss_cold.
+4. XMP1 cut off g by a switch and d2 held by one tail unit while kicking, with the tail still off. No run overshot by more than 0.54%, but where the pair was still off at the release XMP1 lifted g, VREF fell back under the trip and the kick came again. Start-up took 44 us at ss_cold and re-enable over ten seeds up to 50.06 us, over the 50 us row. Half a tail unit on d2 instead let VREF peak 2.9% high at ff_hot and 125 C.
+5. As 4, with the tail running through the kick (kept). The kick no longer chatters, every start-up and re-enable peaks under 0.02% above final, settling takes at most 39.3 us at ss_cold and 42.3 us over ten seeds, and a 1 ms supply ramp peaks 0.47% high at ff_hot.
+
+The switch in XMP1's drain moved VREF at tt by -0.8 mV, a systematic offset of about 36 uV. A matching always-on switch on the diode side did not change it, so it was left out, and the recorded nominal VREF was taken again.
+
+### Shutdown current through the load hold
+
+The first load hold had no gate of its own on EN. While EN is low the kick is on and nbias decays only slowly through the bias diode, so the hold drew 53 nA at tt and 108 nA at ff_hot, over the 0.1 uA row, and the enable bench withheld its figures. An EN-gated device in the hold's stack (XMKE) removed it.
