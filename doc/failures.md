@@ -162,3 +162,12 @@ The switch in XMP1's drain moved VREF at tt by -0.8 mV, a systematic offset of a
 ### Shutdown current through the load hold
 
 The first load hold had no gate of its own on EN. While EN is low the kick is on and nbias decays only slowly through the bias diode, so the hold drew 53 nA at tt and 108 nA at ff_hot, over the 0.1 uA row, and the enable bench withheld its figures. An EN-gated device in the hold's stack (XMKE) removed it.
+
+### Bench repairs
+
+- The dead output device's patch failed to apply without fuzz after 19 lines were added above M_out and the Miller comment changed. Every patch is now checked by tests/test_faults.py, and `make faults` rewrites their context after a circuit change.
+- The load-step bench first read each step from VREF itself. meas keeps seven significant digits, so a drift between two windows read as exactly zero, and neither `.options measdgt` nor `set measdgt` changed that. The bench now measures the deviation from the nominal VREF, which leaves nanovolts of resolution.
+- Per-step figure names built inside a foreach loop (`"${step}_mv"`) did not come out as usable names in echo. The figures now go into indexed vectors and are echoed as named scalars.
+- The first resistive-load deck drove both load switches from one source with two thresholds, so its second window had 10 kOhm and 50 kOhm in parallel. Each resistor now has its own run.
+- With a 200 us hold, 50 kOhm at tt looked harmless on the landed circuit (0.06 mV low, IPTAT 2.44 uA). Longer runs showed M_out turning off after about 300 us and then a relaxation oscillation. The resistive runs now hold the load for 3 ms and report the range.
+- With uic, the latch bench never started latched: at its first point g was already at 1.0 V and d2 at 1.8 V. Without uic the .ic nodes are held for the operating point, and the bench withholds recover_us unless every held node starts within 1 mV of its .ic value.
