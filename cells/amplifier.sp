@@ -50,7 +50,7 @@ XMPD d2 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=1 ad=0.16 as=0.16 pd=1.68 ps
 * its operating point. Before, d2 sat at VDD through the kick; after the release the dp side
 * pulled g down unopposed until d2 came down, and VREF peaked up to 15% above final at ff.
 * Left on g, XMP1 would carry the diode's current into the kick's replica and stall the kick.
-XMKP g kick pg vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ lvt, about 5 mV at 0.75 uA with g at 0.8 V
+XMKP g kick pg vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ lvt, 4.9 mV across it at tt (operating bench)
 XMKL d2 kick dl vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.5 ad=0.16 as=0.16 pd=1.68 ps=1.68  $ switch
 XMKN dl nbias de vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ tail unit, near the dn side's share at the release
 XMKE de en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ nbias decays slowly after EN falls, so this keeps the sink off while disabled
