@@ -10,6 +10,15 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 
 all: netlists layout test
 
+# The Python packages that the model, the tests and the plots import, installed into the
+# interpreter that runs them whenever requirements.txt changes.
+DEPS := build/requirements.stamp
+
+$(DEPS): requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
+
 # generated netlists
 netlists: cells/res_array.sp
 
@@ -37,10 +46,10 @@ run: netlists layout
 		signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
 	done
 
-test: netlists
+test: netlists $(DEPS)
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists layout
+signoff: netlists layout $(DEPS)
 	signoff run $(CONFIG)
 
 pending:
@@ -113,7 +122,7 @@ clean:
 PLOT_BENCHES := startup psrr loop noise model
 JOBS ?= 4
 
-plots: netlists layout
+plots: netlists layout $(DEPS)
 	@rm -rf build/plots
 	signoff sim $(CONFIG) $(PLOT_BENCHES) --samples 0 -j $(JOBS) --out build/plots/runs >build/plots.log
 	signoff sim $(CONFIG) yield -j $(JOBS) --out build/plots/yield >>build/plots.log

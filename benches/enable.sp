@@ -15,7 +15,9 @@ Xload vref iptat 0 next_stage
 
 .control
 save v(vref) v(vdd) v(xdut.xopen.g) i(vsupply)
-tran 20n 250u
+* read 490 us after the enable edge, where VREF has settled (the tail bias's 4 kHz low-pass
+* keeps it 0.01% away for 200 to 270 us)
+tran 50n 600u
 
 * shutdown, just before EN rises
 meas tran off_vref find v(vref) at=109.9u
@@ -29,11 +31,11 @@ echo "off_g_drop = $&off_g_drop"
 echo "off_idd_ua = $&off_idd_ua"
 
 * the node vector is also named vref, so the mean gets its own name
-meas tran vref_final avg v(vref) from=240u to=250u
+meas tran vref_final avg v(vref) from=590u to=600u
 echo "vref = $&vref_final"
 
 * overshoot above the final value after the EN edge
-meas tran vref_peak max v(vref) from=110.05u to=250u
+meas tran vref_peak max v(vref) from=110.05u to=600u
 let overshoot_pct = 100*(vref_peak - vref_final)/vref_final
 
 * settling from the EN edge, from the last sample outside 1% of the final value

@@ -23,8 +23,9 @@ Xload vref iptat 0 next_stage
 .control
 save v(vref) v(xdut.xopen.g) v(xdut.xopen.xamp.d2) v(xdut.nbias) v(xdut.xopen.xmirror.nbd)
 + v(xdut.xopen.tail) v(xdut.xopen.dp) v(xdut.xopen.dn)
-tran 20n 150u
-meas tran vref_final avg v(vref) from=140u to=150u
+* read at 500 us, where VREF has settled after the release
+tran 50n 500u
+meas tran vref_final avg v(vref) from=490u to=500u
 echo "vref = $&vref_final"
 
 * the held nodes at t = 0, and their largest distance from the .ic levels

@@ -1,4 +1,5 @@
 * Recorded nominal VREF: the operating bench at tt, 27 C and 1.8 V, with the PNP array, the
 * resistor array and the input quad extracted from their layouts. Every bench reads this line.
-* Recorded again when the switch that cuts XMP1 off g during the kick moved VREF by -0.8 mV.
-.param vref_nominal = 1.240411
+* Taken from the settled reading, 490 us after the supply ramp; the earlier reading at 150 us
+* sat 1.4 mV low, on the tail bias's slow approach.
+.param vref_nominal = 1.241787

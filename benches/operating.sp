@@ -12,18 +12,24 @@ Ren vdd en 1k
 Xdut vdd 0 en vref iptat rein_centroid
 Xload vref iptat 0 next_stage
 
+.include nodeset.sp
+.csparam vdd_level = {vdd}
+
 .control
 save v(vref) v(xdut.xopen.va) v(xdut.xopen.vb) i(v.xload.viptat) i(vsupply)
-tran 20n 150u
-meas tran vref avg v(vref) from=140u to=150u
-meas tran iptat_a avg i(v.xload.viptat) from=140u to=150u
-meas tran idd_a avg i(vsupply) from=140u to=150u
-meas tran va_v avg v(xdut.xopen.va) from=140u to=150u
-meas tran vb_v avg v(xdut.xopen.vb) from=140u to=150u
-echo "vref = $&vref"
-let valid = abs(vref - vref_nominal) lt 0.1*vref_nominal
+
+* VREF is within 0.01% of its DC value only 200 to 270 us after the ramp, because the tail
+* bias comes through a 4 kHz low-pass, so the figures are read 480 us after it
+tran 100n 500u
+meas tran vref_final avg v(vref) from=490u to=500u
+meas tran iptat_a avg i(v.xload.viptat) from=490u to=500u
+meas tran idd_a avg i(vsupply) from=490u to=500u
+meas tran va_v avg v(xdut.xopen.va) from=490u to=500u
+meas tran vb_v avg v(xdut.xopen.vb) from=490u to=500u
+echo "vref = $&vref_final"
+let valid = abs(vref_final - vref_nominal) lt 0.1*vref_nominal
 if valid
-  let vref_dev_pct = 100*(vref - vref_nominal)/vref_nominal
+  let vref_dev_pct = 100*(vref_final - vref_nominal)/vref_nominal
   let iptat_ua = iptat_a*1e6
   let idd_ua = -idd_a*1e6
   let vos_mv = (va_v - vb_v)*1e3
@@ -33,6 +39,20 @@ if valid
   echo "vos_mv = $&vos_mv"
 else
   echo "operating: vref is more than 10% from nominal, figures withheld"
+end
+
+* settled check: the DC operating point at the same supply and temperature
+set vref_transient = "$&vref_final"
+set transient_valid = "$&valid"
+alter @vsupply[pwl] = [ 0 $&vdd_level 10u $&vdd_level ]
+op
+let vref_dc = v(vref)
+echo "vref_dc = $&vref_dc"
+if $transient_valid and (abs(vref_dc - vref_nominal) lt 0.1*vref_nominal)
+  let settled_pct = 100*($vref_transient - vref_dc)/vref_dc
+  echo "settled_pct = $&settled_pct"
+else
+  echo "operating: the transient or the operating point is off the operating branch, settled_pct withheld"
 end
 .endc
 .end

@@ -14,16 +14,18 @@ Xload vref iptat 0 next_stage
 
 .control
 save v(vref) v(vdd) v(xdut.xopen.kick) v(xdut.xopen.va) v(xdut.xopen.vb)
-tran 20n 160u
+* VREF is within 0.01% of its DC value only 200 to 270 us after the ramp, because the tail
+* bias comes through a 4 kHz low-pass, so the final value is read 480 us after it
+tran 50n 500u
 
 wrdata vref_startup.txt v(vref)
 
 * the node vector is also named vref, so the mean gets its own name
-meas tran vref_final avg v(vref) from=150u to=160u
+meas tran vref_final avg v(vref) from=490u to=500u
 echo "vref = $&vref_final"
 
 * overshoot above the final value after the kick lets go
-meas tran vref_peak max v(vref) from=10u to=160u
+meas tran vref_peak max v(vref) from=10u to=500u
 let overshoot_pct = 100*(vref_peak - vref_final)/vref_final
 
 * settling, from the last sample outside 1% of the final value
@@ -37,8 +39,8 @@ end
 * release, the last time the kick drive was high
 let kicking = v(xdut.xopen.kick) gt 0.5*v(vdd)
 let release = vecmax(time*kicking)
-if release gt 159u
-  let release = 159u
+if release gt 499u
+  let release = 499u
 end
 let release_us = release*1e6
 let error = v(xdut.xopen.va) - v(xdut.xopen.vb)
