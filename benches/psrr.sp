@@ -1,4 +1,4 @@
-* rein_centroid supply rejection at 10 kHz
+* rein_centroid supply rejection at 1 and 10 kHz
 .include ../cells/rein_centroid.sp
 .include nominal.sp
 .csparam vref_nominal = {vref_nominal}
@@ -25,7 +25,9 @@ if abs(vref_op - vref_nominal) lt 0.1*vref_nominal
   ac dec 20 100 1meg
   let rejection = -db(v(vref)/v(vdd))
   meas ac psrr_db find rejection at=10k
+  meas ac psrr_1k_db find rejection at=1k
   echo "psrr_db = $&psrr_db"
+  echo "psrr_1k_db = $&psrr_1k_db"
 
   * datasheet curve
   wrdata psrr_curve.txt rejection

@@ -50,7 +50,11 @@ XMPD d2 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=1 ad=0.16 as=0.16 pd=1.68 ps
 * its operating point. Before, d2 sat at VDD through the kick; after the release the dp side
 * pulled g down unopposed until d2 came down, and VREF peaked up to 15% above final at ff.
 * Left on g, XMP1 would carry the diode's current into the kick's replica and stall the kick.
-XMKP g kick pg vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ lvt, 4.9 mV across it at tt (operating bench)
+* XMKP sits in its own well on pg. With its body on VDD the body effect raised its threshold,
+* and with its gate near 0 V its drive was g less that threshold. At ss and -40 C it dropped
+* 32 mV, which moved with VDD and took XMP1's drain along, so the offset followed the supply
+* by 2 mV/V and the supply rejection at 100 Hz fell to 53 dB.
+XMKP g kick pg pg sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ shortest lvt, 5.8 mV across it at ss, -40 C and 1.6 V
 XMKL d2 kick dl vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.5 ad=0.16 as=0.16 pd=1.68 ps=1.68  $ switch
 XMKN dl nbias de vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ tail unit, near the dn side's share at the release
 XMKE de en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ nbias decays slowly after EN falls, so this keeps the sink off while disabled
@@ -65,7 +69,7 @@ XCC vcc dp sky130_fd_pr__cap_mim_m3_1 w=38 l=38  $ 2.9 pF; 40 x 40 took re-enabl
 
 * estimated wire loads
 Cw_g g vss 20f
-Cw_pg pg vss 3f
+Cw_pg pg vss 6f  $ with XMKP's well
 Cw_dl dl vss 2f
 Cw_de de vss 2f
 Cw_d2 d2 vss 10f
