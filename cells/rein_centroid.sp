@@ -7,7 +7,8 @@ Xopen vdd vss en vref vref vref nbias nbias iptat rein_centroid_open
 * can break one of them: vamp is M_out's drain, vcc the top plate of the Miller capacitor
 * and nbamp the tail gates. rein_centroid joins vamp and vcc to vref, and nbamp to nbias.
 .subckt rein_centroid_open vdd vss en vref vamp vcc nbias nbamp iptat
-Xres vref va vb vc vtap vss res_array
+* R2b's bottom (b_top) and R1's top (b_bot) are both vb until the trim DAC goes between them
+Xres vref va vb vb vc vtap vss res_array
 Xpnp va vc vss pnp_array
 Xquad va vb dp dn tail vss input_quad
 Xamp dp dn tail g vamp vcc vtap nbamp kick en vdd vss amplifier
@@ -19,6 +20,7 @@ Xstart vref g kick kickb en vdd vss startup
 * CFB sits above that point for phase lead at ff and 125 C; it also couples the start-up
 * ramp into vb and delays the kick's release, which is why it is no larger.
 XCFA vref va sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ 49 um2, about 0.1 pF
+* CFB is on R2b's bottom (res_array's b_top), and stays there when the trim DAC splits vb.
 XCFB vref vb sky130_fd_pr__cap_mim_m3_1 w=18 l=18  $ 324 um2, about 0.67 pF; 15 x 15 left ff at 1.6 V near 50 deg
 
 * estimated wire loads between the blocks

@@ -137,7 +137,7 @@ foreach unit $units {
 }
 
 # pins
-foreach net {vref va vb vc vtap} {
+foreach net {vref va b_top b_bot vc vtap} {
     pin $net {*}[dict get $pins $net]
 }
 pin vss metal1 [expr {[unit_x 0] - $ring_x}] 0

@@ -46,7 +46,7 @@ def test_common_centroid(name):
     assert sum(positions) / len(positions) == pytest.approx((len(gen.ROW) - 1) / 2)
 
 
-@pytest.mark.parametrize("name, first, last", [("A", "vref", "va"), ("B", "vref", "vb"), ("C", "vb", "vc")])
+@pytest.mark.parametrize("name, first, last", [("A", "vref", "va"), ("B", "vref", "b_top"), ("C", "b_bot", "vc")])
 def test_each_string_is_one_series_chain(name, first, last):
     chain = [(left, right) for _, unit, left, right in units(gen.netlist()) if unit == name]
     assert chain[0][0] == first
@@ -55,6 +55,19 @@ def test_each_string_is_one_series_chain(name, first, last):
         assert right == left
     inner = [right for _, right in chain[:-1]]
     assert len(set(inner)) == len(inner)
+
+
+def test_port_order():
+    subckt = next(line for line in gen.netlist().splitlines() if line.startswith(".subckt"))
+    assert subckt.split()[1:] == ["res_array", "vref", "va", "b_top", "b_bot", "vc", "vtap", "vss"]
+
+
+def test_r2b_and_r1_share_no_net():
+    nets = {unit: set() for unit in "BC"}
+    for _, unit, left, right in units(gen.netlist()):
+        if unit in nets:
+            nets[unit] |= {left, right}
+    assert not nets["B"] & nets["C"]
 
 
 def test_tap_sits_nine_units_above_va():
