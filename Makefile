@@ -78,13 +78,13 @@ convergence: netlists layout
 # transistor corners, the skew processes when cold, and each extreme process at the other end
 # of the supply range. Rows that hold only at tt miss at these corners, and signoff sim then
 # exits non-zero, so make goes on past each run (the leading -) and every figure is printed.
-CROSSING_BENCHES := operating psrr loop tail_loop miller_loop startup enable ramp step latch
+CROSSING_BENCHES := operating line psrr loop tail_loop miller_loop startup enable ramp step latch
 
 crossings: netlists layout
 	-signoff sim signoff/crossings/rein_centroid_crossings.toml $(CROSSING_BENCHES) \
-		--corner ss_low_rc,ff_high_rc,sf_cold,fs_cold --samples 0 --out build/crossings/passives_and_skew
-	-signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner ss_cold --at vdd=2.0 --samples 0 --out build/crossings/ss_2v0
-	-signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner ff_hot --at vdd=1.6 --samples 0 --out build/crossings/ff_1v6
+		--corner ss_low_rc,ff_high_rc,sf_cold,fs_cold --samples 0 -j $(JOBS) --out build/crossings/passives_and_skew
+	-signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner ss_cold --at vdd=2.0 --samples 0 -j $(JOBS) --out build/crossings/ss_2v0
+	-signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner ff_hot --at vdd=1.6 --samples 0 -j $(JOBS) --out build/crossings/ff_1v6
 
 # Recorded runs for the datasheet, outside CI: 1 uA forced into VREF for 50 us, then a resistor
 # of 10 or 50 kOhm from VREF to a source at nominal VREF. Each table line is a run's figures, and
