@@ -118,3 +118,27 @@ plots: netlists layout
 	signoff sim $(CONFIG) $(PLOT_BENCHES) --samples 0 -j $(JOBS) --out build/plots/runs >build/plots.log
 	signoff sim $(CONFIG) yield -j $(JOBS) --out build/plots/yield >>build/plots.log
 	$(PYTHON) doc/plots.py
+
+# Recorded runs for the datasheet, outside CI: the output impedance, the loop with 3 nF behind a
+# series resistor, and start-up into such filters, at the three corners on two processes. The
+# table goes to build/zout/table.txt and the curve of Re(Zout) to doc/zout.png.
+ZOUT := signoff/zout/rein_centroid_zout.toml
+ZOUT_OHMS := 10,1k,3k,10k,15k,20k,30k,100k,300k
+
+.PHONY: zout zout-plot
+
+zout: netlists layout
+	@rm -rf build/zout && mkdir -p build/zout
+	signoff sim $(ZOUT) zout --corner $(CORNERS) --samples 0 -j 2 --out build/zout/impedance >build/zout/impedance.log
+	signoff sim $(ZOUT) zout_loop --corner $(CORNERS) --at rc_ohms=$(ZOUT_OHMS) --samples 0 -j 2 \
+		--out build/zout/loop >build/zout/loop.log
+	signoff sim $(ZOUT) zout_startup --corner $(CORNERS) --at rc_farads=3n --at rc_ohms=1k,10k,100k --samples 0 -j 2 \
+		--out build/zout/startup_3n >build/zout/startup_3n.log
+	signoff sim $(ZOUT) zout_startup --corner $(CORNERS) --at rc_farads=100p,1n --at rc_ohms=10k --samples 0 -j 2 \
+		--out build/zout/startup_small >build/zout/startup_small.log
+	$(PYTHON) signoff/zout/table.py build/zout >build/zout/table.txt
+	@cat build/zout/table.txt
+	$(MAKE) --no-print-directory zout-plot
+
+zout-plot:
+	$(PYTHON) -c 'import sys; sys.path.insert(0, "doc"); import plots; plots.zout()'

@@ -138,6 +138,19 @@ def noise():
     finish(figure, axes, "Output noise density, estimate from .noise, extracted core", "noise.png", 7, 2)
 
 
+def zout():
+    """Re(Zout) at the three corners from `make zout`, with the next stage in place."""
+    figure, axes = plt.subplots(figsize=(5, 3.2))
+    for corner in CORNERS:
+        # wrdata repeats the frequency column before each vector
+        data = table(ROOT / "build" / "zout" / "impedance" / "spec" / "zout" / corner / "zout_curve.txt")
+        axes.semilogx(data[:, 0], data[:, 1] / 1e3, color=COLOURS[corner], label=corner)
+    axes.axhline(0, color="black", linewidth=0.6)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("Re(Zout) (kOhm)")
+    finish(figure, axes, "Real part of the output impedance at VREF, extracted core", "zout.png", 9)
+
+
 if __name__ == "__main__":
     vref_over_temperature()
     startup()
