@@ -164,7 +164,8 @@ def loop_log(decay, phase_margin=60.0, gain_margin=10.0):
 
 
 def startup_log(settled=True):
-    text = "vref_600us = 0.879\nvref_late_min = 1.2418\nvref_late_max = 1.2418\nvref = 1.2418\n"
+    text = "vref_600us          =  8.790000e-01\nvref_late_min       =  1.241800e+00 at=  4.886406e-03\n" \
+           "vref_late_max = 1.2418\nvref = 1.2418\n"
     if settled:
         return text + "settle_us = 657\n"
     return text + "zout_startup: VREF is not within 1% of a final value near nominal by 4.5 ms, settle_us withheld\n"

@@ -28,14 +28,14 @@ def value_of(text):
 
 
 def figures(log):
-    """The "name = number" lines of a run's log, and every line."""
+    """The "name = number" lines of a run's log (meas may add "at= ..."), and every line."""
     if not log.is_file():
         raise Missing(f"{log} is missing")
     lines = log.read_text().splitlines()
     found = {}
     for line in lines:
         words = line.split()
-        if len(words) == 3 and words[1] == "=":
+        if len(words) >= 3 and words[1] == "=":
             try:
                 found[words[0]] = float(words[2])
             except ValueError:
