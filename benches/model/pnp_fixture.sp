@@ -2,9 +2,7 @@
 .subckt pnp_fixture e1 e8 ibias vdd vss
 Xdut e1 e8 vss pnp_array
 
-* each current with the 1 GOhm output resistance of a cascoded mirror
+* ideal sources, so each emitter carries exactly the current that the model's parameters name
 G1 vdd e1 ibias vss 1u
 G8 vdd e8 ibias vss 1u
-R1 vdd e1 1G
-R8 vdd e8 1G
 .ends pnp_fixture
