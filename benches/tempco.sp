@@ -22,6 +22,10 @@ meas dc vref_max max v(vref)
 meas dc vref_min min v(vref)
 meas dc vref_27 find v(vref) at=27
 echo "vref = $&vref_27"
+meas dc vref_125 find v(vref) at=125
+meas dc vref_m40 find v(vref) at=-40
+echo "vref_125 = $&vref_125"
+echo "vref_m40 = $&vref_m40"
 
 * largest second difference along the sweep
 let vt = v(vref)
