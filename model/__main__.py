@@ -2,6 +2,7 @@
 
     python3 -m model model    the model against the transistors' VREF(T): agreement_mv
     python3 -m model yield    the model's Monte Carlo at the corner: yield_pct
+    python3 -m model trim     the box left after a trim at 27 C, from the same Monte Carlo
 """
 
 import re
@@ -10,11 +11,12 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bandgap, blocks, parameters
+from . import bandgap, blocks, parameters, trim
 
 ROOT = Path(__file__).resolve().parents[1]
 DRAWS = 5000
 BAND_PCT = 2.0
+TRIMMED_BAND_PCT = 0.75
 
 
 def nominal_vref(path=ROOT / "benches" / "nominal.sp"):
@@ -43,7 +45,6 @@ def model_bench(corner):
         raise blocks.BenchError("the whole circuit left the 10% band around nominal VREF")
 
     difference, index = bandgap.largest_difference(model, transistors)
-    at_27 = bandgap.nearest_index(core.temp_c, 27)
     noise = bandgap.Noise.from_parameters(values)
     density = bandgap.output_noise(core, noise, corner.temp)
     np.savetxt(corner.folder / "model_vref.txt", np.column_stack([core.temp_c, model, transistors]),
@@ -53,22 +54,54 @@ def model_bench(corner):
 
     say("agreement_mv", 1e3 * difference, 4)
     say("agreement_temp_c", core.temp_c[index], 4)
-    say("model_vref_27", model[at_27], 7)
-    say("transistor_vref_27", transistors[at_27], 7)
+    # 27 C lies between the 25 and 30 C points of both sweeps
+    say("model_vref_27", float(bandgap.solve(core.with_temperature(27)).vref[bandgap.index_of(
+        core.with_temperature(27).temp_c, 27)]), 7)
+    say("transistor_vref_27", float(bandgap.on_grid(temp, transistors, 27)[0]), 7)
     say("model_vn_uvrms", 1e6 * bandgap.integrated_noise(noise.frequency, density), 4)
 
 
-def yield_bench(corner):
+def mismatch_model(corner, trim_unit=False):
+    """Parameters, core with 27 C on its grid, and mismatch of a sample run."""
     if not corner.seed:
-        raise blocks.BenchError("the yield runs on mismatch samples; SIGNOFF_SEED is not set")
-    path = blocks.parameters_for(corner, corner.folder / "parameters.txt", mismatch=True)
-    values = parameters.read(path, mismatch=True)
+        raise blocks.BenchError(f"the {'trim' if trim_unit else 'yield'} runs on mismatch samples; "
+                                "SIGNOFF_SEED is not set")
+    path = blocks.parameters_for(corner, corner.folder / "parameters.txt", mismatch=True, trim=trim_unit)
+    values = parameters.read(path, mismatch=True, trim=trim_unit)
     core = bandgap.Core.from_parameters(values)
-    mismatch = bandgap.Mismatch.from_parameters(values)
+    return values, core, bandgap.Mismatch.from_parameters(values)
+
+
+def say_mismatch(values, mismatch, vref, temp_c):
+    """The sigmas that the draws used, and the spreads of VREF over temperature they give."""
+    at_27 = bandgap.index_of(temp_c, 27)
+    offset = float(np.interp(27, mismatch.temp_c, mismatch.sigma("offset")))
+    low, high = bandgap.sigma_bounds(offset, int(values["offset_instances"]))
+    correlation = np.corrcoef(mismatch.offset)
+    say("sigma_offset_mv", 1e3 * offset, 4)
+    say("sigma_offset_low_mv", 1e3 * low, 4)
+    say("sigma_offset_high_mv", 1e3 * high, 4)
+    say("offset_instances", values["offset_instances"])
+    say("offset_correlation_min", float(correlation.min()), 4)
+    for name in ("vbe1", "vbe8"):
+        sigma = mismatch.sigma(name)
+        say(f"sigma_{name}_m40_uv", 1e6 * sigma[0], 4)
+        say(f"sigma_{name}_125_uv", 1e6 * sigma[-1], 4)
+    points = len(mismatch.temp_c)
+    say("vbe1_correlation_m40_125", float(np.corrcoef(mismatch.vbe)[0, points - 1]), 3)
+    say("sigma_unit_pct", 100 * mismatch.unit, 4)
+    say("sigma_vref_27_mv", 1e3 * float(np.std(vref[:, at_27])), 4)
+    say("spread_125_mv", 1e3 * float(np.std(vref[:, -1] - vref[:, at_27])), 4)
+    say("spread_m40_mv", 1e3 * float(np.std(vref[:, 0] - vref[:, at_27])), 4)
+
+
+def yield_bench(corner):
+    values, core, mismatch = mismatch_model(corner)
     noise = bandgap.Noise.from_parameters(values)
     noise_rms = bandgap.integrated_noise(noise.frequency, bandgap.output_noise(core, noise, corner.temp))
     nominal = nominal_vref()
 
+    core = core.with_temperature(27)
     vref = bandgap.monte_carlo(core, mismatch, DRAWS, seed=int(corner.seed), noise_rms=noise_rms)
     deviation = 100 * (vref - nominal) / nominal
     per_temperature = bandgap.share_within(vref, nominal, BAND_PCT)
@@ -84,13 +117,55 @@ def yield_bench(corner):
     say("worst_temp_c", core.temp_c[worst_temperature], 4)
     say("worst_temp_yield_pct", per_temperature[worst_temperature], 5)
     say("worst_draw_pct", largest[bandgap.worst_draw(deviation)], 4)
-    say("sigma_vref_27_mv", 1e3 * float(np.std(vref[:, bandgap.nearest_index(core.temp_c, 27)])), 4)
-    say("sigma_offset_mv", 1e3 * float(np.mean(mismatch.offset)), 4)
-    say("sigma_unit_pct", 100 * mismatch.unit, 4)
+    say_mismatch(values, mismatch, vref, core.temp_c)
+
+
+def trim_bench(corner, offset_factor=1.0):
+    """The trimmed box at the corner. The output noise is left out: the tester averages its
+    reading at 27 C, and the box is a DC figure."""
+    values, core, mismatch = mismatch_model(corner, trim_unit=True)
+    mismatch = mismatch.scaled_offset(offset_factor)
+    nominal = nominal_vref()
+    core = core.with_temperature(27)
+    unit = bandgap.on_grid(np.asarray(values["temperature"]), values["trim_unit"], core.temp_c)
+    at_27 = bandgap.index_of(core.temp_c, 27)
+
+    target = trim.centred_target(core, unit, nominal)
+    parts = bandgap.draw_parts(core, mismatch, DRAWS, seed=int(corner.seed))
+    untrimmed = bandgap.solve(core, **parts).vref
+    trimmed = trim.trim(core, parts, unit, target)
+    result = trim.box(trimmed, nominal, target, TRIMMED_BAND_PCT)
+    mean = bandgap.solve(core)
+    step = bandgap.solve(core, trim=unit).vref - mean.vref
+    np.savetxt(corner.folder / "trim_draws.txt",
+               np.column_stack([trimmed.code, 100 * trimmed.error / target,
+                                100 * (trimmed.vref.max(axis=1) - nominal) / nominal,
+                                100 * (trimmed.vref.min(axis=1) - nominal) / nominal]),
+               header="code error_27C_pct highest_pct lowest_pct", fmt="%.6g")
+
+    say("trim_box_pct", result.box_pct, 4)
+    say("trim_high_pct", result.high_pct, 4)
+    say("trim_low_pct", result.low_pct, 4)
+    say("trim_margin_pct", TRIMMED_BAND_PCT - result.box_pct, 4)
+    say("trim_within_pct", result.within_pct, 5)
+    say("trim_error_27_pct", result.error_pct, 4)
+    say("trim_code_low", result.code_low)
+    say("trim_code_high", result.code_high)
+    say("trim_target", target, 7)
+    say("trim_target_offset_pct", 100 * (target - nominal) / nominal, 4)
+    say("trim_step_27_mv", 1e3 * step[at_27], 4)
+    say("trim_step_125_mv", 1e3 * step[-1], 4)
+    say("trim_unit_27_ohm", unit[at_27], 5)
+    say("branch_current_27_ua", 1e6 * mean.i1[at_27], 5)
+    high, low = trim.extremes(untrimmed, nominal)
+    say("untrimmed_high_pct", high, 4)
+    say("untrimmed_low_pct", low, 4)
+    say("draws", DRAWS)
+    say_mismatch(values, mismatch, untrimmed, core.temp_c)
 
 
 def main(argv):
-    benches = {"model": model_bench, "yield": yield_bench}
+    benches = {"model": model_bench, "yield": yield_bench, "trim": trim_bench}
     if len(argv) != 2 or argv[1] not in benches:
         sys.exit(f"usage: python3 -m model {{{'|'.join(benches)}}}")
     try:

@@ -16,7 +16,7 @@ VREF = Vbe1 + (R2/R1) VT ln 8 = Vbe8 + (1 + R2/R1) VT ln 8.
 from dataclasses import dataclass
 
 import numpy as np
-from scipy import stats
+from scipy import interpolate, optimize, stats
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -27,9 +27,20 @@ def thermal_voltage(temp_c):
     return BOLTZMANN * (np.asarray(temp_c, dtype=float) + KELVIN) / CHARGE
 
 
-def nearest_index(temp_c, temperature):
-    """Index of the grid temperature nearest to temperature."""
-    return int(np.argmin(np.abs(np.asarray(temp_c) - temperature)))
+def index_of(temp_c, temperature):
+    """Index of temperature on a grid that holds it."""
+    matches = np.flatnonzero(np.abs(np.asarray(temp_c) - temperature) < 1e-9)
+    if len(matches) != 1:
+        raise ValueError(f"{temperature:g} C is not on the model's temperature grid")
+    return int(matches[0])
+
+
+def on_grid(temp_c, values, temperatures):
+    """Cubic spline of a smooth curve on the grid, at other temperatures inside it."""
+    temperatures = np.atleast_1d(np.asarray(temperatures, dtype=float))
+    if np.any(temperatures < temp_c[0] - 1e-9) or np.any(temperatures > temp_c[-1] + 1e-9):
+        raise ValueError("a temperature lies outside the model's grid")
+    return interpolate.CubicSpline(temp_c, values, axis=-1)(temperatures)
 
 
 @dataclass(frozen=True)
@@ -57,6 +68,18 @@ class Core:
             fields["offset"] = np.zeros_like(fields["offset"])
         return cls(temp_c=np.asarray(values["temperature"], dtype=float), **fields)
 
+    def with_temperature(self, temperature):
+        """The core with temperature added to its grid, every curve there from a cubic spline.
+
+        The block benches sweep in 5 C steps, so 27 C falls between grid points.
+        """
+        if np.any(np.abs(self.temp_c - temperature) < 1e-9):
+            return self
+        grid = np.sort(np.append(self.temp_c, temperature))
+        fields = {name: on_grid(self.temp_c, getattr(self, name), grid)
+                  for name in self.__dataclass_fields__ if name != "temp_c"}
+        return Core(temp_c=grid, **fields)
+
 
 @dataclass(frozen=True)
 class Solution:
@@ -72,10 +95,12 @@ def vbe(table, ideality, bias_current, current, vt):
 
 
 def solve(core, offset=None, r2a=None, r2b=None, r1=None, vbe1=None, vbe8=None,
-          series=(0.0, 0.0, 0.0), iterations=40):
+          series=(0.0, 0.0, 0.0), trim=0.0, iterations=40):
     """Solves the core at every temperature. Any argument may carry extra leading axes (draws).
 
-    series holds voltages in series with R2a, R2b and R1, for noise gains.
+    series holds voltages in series with R2a, R2b and R1, for noise gains. trim (ohm) is the
+    resistance of the trim string between the 1x emitter and the pair's gate, (code - 64) r,
+    so the gate sits trim I1 above va and the loop sees an offset of Vos - trim I1.
     """
     vt = thermal_voltage(core.temp_c)
     offset = core.offset if offset is None else offset
@@ -87,17 +112,18 @@ def solve(core, offset=None, r2a=None, r2b=None, r1=None, vbe1=None, vbe8=None,
     e2a, e2b, e1 = series
 
     def currents(i8):
-        return (i8 * r2b + e2b - e2a - offset) / r2a
+        return (i8 * r2b + e2b - e2a - offset) / (r2a - trim)
 
     # Newton on I8 from the ideal answer, where both branches carry delta Vbe over R1
-    i8 = np.broadcast_to((vbe1 - vbe8) / r1, np.broadcast(vbe1, vbe8, r1, offset, r2a, r2b).shape).copy()
+    i8 = np.broadcast_to((vbe1 - vbe8) / r1, np.broadcast(vbe1, vbe8, r1, offset, r2a, r2b, trim).shape).copy()
     for _ in range(iterations):
         i1 = currents(i8)
         if np.any(i1 <= 0) or np.any(i8 <= 0):
             raise ValueError("the core has no operating point with positive branch currents")
-        error = (vbe(vbe1, core.ideality1, core.bias_current, i1, vt) - offset
+        error = (vbe(vbe1, core.ideality1, core.bias_current, i1, vt) - offset + trim * i1
                  - vbe(vbe8, core.ideality8, core.bias_current, i8, vt) - i8 * r1 - e1)
-        slope = core.ideality1 * vt * (r2b / r2a) / i1 - core.ideality8 * vt / i8 - r1
+        slope = ((core.ideality1 * vt / i1 + trim) * r2b / (r2a - trim)
+                 - core.ideality8 * vt / i8 - r1)
         step = error / slope
         i8 = i8 - step
         if np.all(np.abs(step) <= 1e-12 * np.abs(i8)):
@@ -107,7 +133,7 @@ def solve(core, offset=None, r2a=None, r2b=None, r1=None, vbe1=None, vbe8=None,
 
     i1 = currents(i8)
     va = vbe(vbe1, core.ideality1, core.bias_current, i1, vt)
-    vb = va - offset
+    vb = va - offset + trim * i1
     return Solution(vref=vb + i8 * r2b + e2b, va=va, vb=vb, i1=i1, i8=i8)
 
 
@@ -152,7 +178,8 @@ def output_noise(core, noise, temp_c):
 
     The resistors add their thermal noise 4kTR. The loop's own roll-off is left out.
     """
-    index = nearest_index(core.temp_c, temp_c)
+    core = core.with_temperature(temp_c)
+    index = index_of(core.temp_c, temp_c)
     gain = gains(core, index)
     thermal = 4 * BOLTZMANN * (core.temp_c[index] + KELVIN)
     power = (gain["amplifier"] ** 2 * noise.amplifier ** 2
@@ -176,51 +203,107 @@ def integrated_noise(frequency, density, low=10.0, high=100e3):
 
 @dataclass(frozen=True)
 class Mismatch:
-    """One-sigma spreads from many instances of each block, one mismatch draw each."""
+    """Spreads from many instances of each block, one mismatch draw each.
+
+    Covariances are over the mismatch temperatures: vbe holds Vbe1 at each of them, then Vbe8.
+    """
 
     temp_c: np.ndarray
-    vbe1: np.ndarray
-    vbe8: np.ndarray
+    vbe: np.ndarray
     offset: np.ndarray
     unit: float
 
     @classmethod
     def from_parameters(cls, values):
-        return cls(np.asarray(values["sigma_temperature"], dtype=float),
-                   np.asarray(values["sigma_vbe1"], dtype=float),
-                   np.asarray(values["sigma_vbe8"], dtype=float),
-                   np.asarray(values["sigma_offset"], dtype=float),
+        temp = np.asarray(values["sigma_temperature"], dtype=float)
+        points = len(temp)
+        return cls(temp,
+                   np.asarray(values["vbe_covariance"], dtype=float).reshape(2 * points, 2 * points),
+                   np.asarray(values["offset_covariance"], dtype=float).reshape(points, points),
                    float(values["sigma_unit"]))
 
-    def at(self, name, temp_c):
-        return np.interp(temp_c, self.temp_c, getattr(self, name))
+    @classmethod
+    def from_sigmas(cls, temp_c, vbe1, vbe8, offset, unit, correlation=1.0):
+        """Each device's draws correlated by correlation between any two temperatures, and the
+        two PNP devices independent."""
+        temp_c = np.asarray(temp_c, dtype=float)
+        shape = np.full((len(temp_c), len(temp_c)), correlation)
+        np.fill_diagonal(shape, 1.0)
+
+        def covariance(sigma):
+            sigma = np.asarray(sigma, dtype=float)
+            return shape * np.outer(sigma, sigma)
+
+        zero = np.zeros_like(shape)
+        vbe = np.block([[covariance(vbe1), zero], [zero, covariance(vbe8)]])
+        return cls(temp_c, vbe, covariance(offset), float(unit))
+
+    def sigma(self, name):
+        """One-sigma spread at each mismatch temperature: vbe1, vbe8 or offset."""
+        points = len(self.temp_c)
+        if name == "offset":
+            return np.sqrt(np.diag(self.offset))
+        diagonal = np.sqrt(np.diag(self.vbe))
+        return diagonal[:points] if name == "vbe1" else diagonal[points:]
+
+    def scaled_offset(self, factor):
+        """The same mismatch with the offset's sigma times factor, for what-if runs."""
+        return Mismatch(self.temp_c, self.vbe, self.offset * factor ** 2, self.unit)
 
 
 UNITS = {"r2a": 22, "r2b": 22, "r1": 2}
 
 
-def monte_carlo(core, mismatch, draws, seed, noise_rms=0.0):
-    """VREF(T) of each draw, shape (draws, temperatures).
+def interpolation(source, target):
+    """Matrix that carries values at the source temperatures linearly to the target ones,
+    held flat beyond the ends."""
+    source = np.asarray(source, dtype=float)
+    return np.column_stack([np.interp(target, source, column) for column in np.eye(len(source))])
 
-    A draw is one part: its devices keep their mismatch over temperature, so each takes one
-    normal number and the sigma of each temperature. The resistors are drawn unit by unit,
-    which gives the ratio errors of the 22:22:2 string. The output noise adds one sample.
+
+def correlated(generator, covariance, draws):
+    """Normal draws with the given covariance, one row each. The matrix may be singular
+    (a device whose draws at two temperatures are one number), so it is split by eigenvalues."""
+    values, vectors = np.linalg.eigh(covariance)
+    root = vectors * np.sqrt(np.clip(values, 0.0, None))
+    return generator.standard_normal((draws, len(values))) @ root.T
+
+
+def draw_parts(core, mismatch, draws, seed):
+    """Each part's Vbe curves, offset and resistors, shape (draws, temperatures) or (draws, 1).
+
+    A part keeps its devices' mismatch over temperature as the instances' covariance says:
+    each draw is made at the mismatch temperatures and interpolated over the grid. The
+    resistors are drawn unit by unit, which gives the ratio errors of the 22:22:2 string.
     """
     generator = np.random.default_rng(seed)
-    temp = core.temp_c
+    points = len(mismatch.temp_c)
+    carry = interpolation(mismatch.temp_c, core.temp_c)
 
-    def spread(name):
-        return generator.standard_normal((draws, 1)) * mismatch.at(name, temp)
-
-    vbe1 = core.vbe1 + spread("vbe1")
-    vbe8 = core.vbe8 + spread("vbe8")
-    offset = core.offset + spread("offset")
-    resistors = {}
+    vbe = correlated(generator, mismatch.vbe, draws)
+    offset = correlated(generator, mismatch.offset, draws)
+    parts = {"vbe1": core.vbe1 + vbe[:, :points] @ carry.T,
+             "vbe8": core.vbe8 + vbe[:, points:] @ carry.T,
+             "offset": core.offset + offset @ carry.T}
     for name, count in UNITS.items():
         units = 1 + mismatch.unit * generator.standard_normal((draws, count))
-        resistors[name] = getattr(core, name) * units.mean(axis=1, keepdims=True)
-    vref = solve(core, offset=offset, vbe1=vbe1, vbe8=vbe8, **resistors).vref
+        parts[name] = getattr(core, name) * units.mean(axis=1, keepdims=True)
+    return parts
+
+
+def monte_carlo(core, mismatch, draws, seed, noise_rms=0.0):
+    """VREF(T) of each draw, shape (draws, temperatures). The output noise adds one sample."""
+    vref = solve(core, **draw_parts(core, mismatch, draws, seed)).vref
+    generator = np.random.default_rng([seed, 1])
     return vref + noise_rms * generator.standard_normal((draws, 1))
+
+
+def sigma_bounds(sigma, count, confidence=0.95):
+    """Chi-square interval of a standard deviation measured on count instances."""
+    freedom = count - 1
+    tail = (1 - confidence) / 2
+    return (sigma * float(np.sqrt(freedom / stats.chi2.ppf(1 - tail, freedom))),
+            sigma * float(np.sqrt(freedom / stats.chi2.ppf(tail, freedom))))
 
 
 def in_band(vref, nominal, band_pct=2.0):

@@ -19,16 +19,21 @@ BENCHES = ROOT / "benches"
 PNP_FIXTURE = [BENCHES / "model" / "pnp_fixture.sp"]
 RES_FIXTURE = [BENCHES / "model" / "res_fixture.sp"]
 AMPLIFIER_FIXTURE = [BENCHES / "model" / "amplifier_fixture.sp", BENCHES / "load.sp"]
+TRIM_FIXTURE = [BENCHES / "model" / "trim_unit_fixture.sp"]
 TEMPERATURES = np.arange(-40.0, 126.0, 5.0)
-SIGMA_TEMPERATURES = np.array([-40.0, 15.0, 70.0, 125.0])
+# 27 C is here for the trim. The PNP draws lose most of their correlation over 50 C or so,
+# so the points are closer than that.
+SIGMA_TEMPERATURES = np.array([-40.0, -15.0, 10.0, 27.0, 50.0, 75.0, 100.0, 125.0])
 NOISE_SWEEP = "dec 10 10 100k"
 SINK_CURRENT = 0.25e-6          # res_fixture's sinks
 DRIVE = 1.24                    # the resistor array's top, near VREF
-INSTANCES = {"pnp": 64, "res": 64, "amplifier": 80}
+TRIM_CURRENT = 100e-6           # trim_unit_fixture's drive, for a drop well above vntol
+INSTANCES = {"pnp": 64, "res": 64, "amplifier": 240}
 
 # ngspice sets up a mismatch deck in a time that grows faster than the square of its devices,
 # so the amplifier's instances are split over decks of this many, each with its own seed.
-AMPLIFIER_DECK = 10
+# Five a deck took 0.37 s an instance here, ten took 0.46 s.
+AMPLIFIER_DECK = 5
 
 
 class BenchError(Exception):
@@ -128,6 +133,19 @@ def dc_sweep(temperatures):
     return f"dc temp {temperatures[0]:g} {temperatures[-1]:g} {step:g}"
 
 
+def at_points(name, nodes, temperatures=SIGMA_TEMPERATURES):
+    """An operating point at each temperature, each written to NAME_T.txt. A dc sweep of
+    temperature takes even steps only, and these points are uneven."""
+    listed = " ".join(f"{temperature:g}" for temperature in temperatures)
+    return "\n".join([f"foreach t {listed}", "option temp=$t", "op",
+                      f"wrdata {name}_{{$t}}.txt {nodes}", "end"])
+
+
+def point_table(corner, name, temperatures=SIGMA_TEMPERATURES):
+    """The rows of at_points' files in the order of temperatures."""
+    return np.vstack([table(corner, f"{name}_{temperature:g}.txt", 1) for temperature in temperatures])
+
+
 # resistor array
 
 def resistors(corner, header):
@@ -191,13 +209,18 @@ def pnp_mismatch(corner, bias):
     body = [f"Vsupply vdd 0 {corner.vdd}", f"Bbias ibias 0 V = {pwl(SIGMA_TEMPERATURES, current)}"]
     body += [f"X{k} e1_{k} e8_{k} ibias vdd 0 pnp_fixture" for k in range(count)]
     nodes = " ".join(f"v(e1_{k}) v(e8_{k})" for k in range(count))
-    control = "\n".join([f"save {nodes}", dc_sweep(SIGMA_TEMPERATURES),
-                         f"wrdata pnp_mismatch.txt {nodes}"])
+    control = "\n".join([f"save {nodes}", at_points("pnp_mismatch", nodes)])
     run(corner, "pnp_mismatch", "\n".join(body), control, fixtures=PNP_FIXTURE)
-    data = table(corner, "pnp_mismatch.txt", len(SIGMA_TEMPERATURES))
+    data = point_table(corner, "pnp_mismatch")
     pairs = data[:, 1:].reshape(len(SIGMA_TEMPERATURES), count, 2)
-    return {"sigma_vbe1": pairs[:, :, 0].std(axis=1, ddof=1),
-            "sigma_vbe8": pairs[:, :, 1].std(axis=1, ddof=1)}
+    return {"vbe_covariance": covariance(np.vstack([pairs[:, :, 0], pairs[:, :, 1]]))}
+
+
+def covariance(rows):
+    """Sample covariance of the rows (one variable a row, one instance a column), made exactly
+    symmetric for the parameter file's check."""
+    matrix = np.cov(rows, ddof=1)
+    return ((matrix + matrix.T) / 2).ravel()
 
 
 # amplifier with the input quad, its bias and its load
@@ -244,17 +267,17 @@ def amplifier_mismatch(corner, point):
         name = f"amplifier_mismatch{deck}"
         body = _amplifier_body(corner, point, AMPLIFIER_DECK)
         nodes = " ".join(f"v(vb{k}) v(vref{k})" for k in range(AMPLIFIER_DECK))
-        control = "\n".join([f"save v(va) {nodes}", dc_sweep(SIGMA_TEMPERATURES),
-                             f"wrdata {name}.txt v(va) {nodes}"])
+        control = "\n".join([f"save v(va) {nodes}", at_points(name, f"v(va) {nodes}")])
         run(corner, name, body, control, fixtures=AMPLIFIER_FIXTURE, seed=deck_seed(corner, deck))
-        data = table(corner, f"{name}.txt", len(SIGMA_TEMPERATURES))
+        data = point_table(corner, name)
         pairs = data[:, 2:].reshape(len(SIGMA_TEMPERATURES), AMPLIFIER_DECK, 2)
         expected = np.interp(SIGMA_TEMPERATURES, TEMPERATURES, point.vref)
         _check_follows(pairs[:, :, 1], expected[:, None], name)
         offsets.append(data[:, 1:2] - pairs[:, :, 0])
     if any(np.array_equal(first, second) for index, first in enumerate(offsets) for second in offsets[:index]):
         raise BenchError("two amplifier mismatch decks gave the same draws; their seeds did not take")
-    return {"sigma_offset": np.hstack(offsets).std(axis=1, ddof=1)}
+    return {"offset_covariance": covariance(np.hstack(offsets)),
+            "offset_instances": INSTANCES["amplifier"]}
 
 
 def deck_seed(corner, deck):
@@ -267,6 +290,17 @@ def _check_follows(vref, expected, name):
     if np.max(np.abs(vref - expected)) > 0.05:
         raise BenchError(f"{name}: the fixture's vref is more than 50 mV from the core's; "
                          "it is not on its operating point")
+
+
+# the trim string's fine unit
+
+def trim_unit(corner, header):
+    """r(T) of one fine unit of the trim string, driven by a fixed current."""
+    body = "\n".join([f"Iunit 0 a dc {TRIM_CURRENT:g}", "X1 a 0 trim_unit_fixture"])
+    control = "\n".join(["save v(a)", dc_sweep(TEMPERATURES), "wrdata trim_unit.txt v(a)"])
+    run(corner, "trim_unit", body, control, header, TRIM_FIXTURE)
+    data = table(corner, "trim_unit.txt", len(TEMPERATURES))
+    return {"trim_unit": data[:, 1] / TRIM_CURRENT}
 
 
 # the whole circuit
@@ -292,7 +326,7 @@ def whole_circuit(corner):
 
 # all of it
 
-def parameters_for(corner, path, mismatch):
+def parameters_for(corner, path, mismatch, trim=False):
     """Runs the block benches in order and writes the parameter file.
 
     The resistors give the bias for the PNP bench (VT ln 8 / R1). A first pass of the model
@@ -318,7 +352,11 @@ def parameters_for(corner, path, mismatch):
         values["sigma_unit"] = resistor_mismatch(corner)
         values.update(amplifier_mismatch(corner, point))
 
-    order = list(parameters.CORE) + (list(parameters.MISMATCH) if mismatch else [])
+    if trim:
+        values.update(trim_unit(corner, header))
+
+    order = (list(parameters.CORE) + (list(parameters.MISMATCH) if mismatch else [])
+             + (list(parameters.TRIM) if trim else []))
     parameters.write(path, {name: values[name] for name in order},
                      comment=f"rein-centroid model parameters from the block benches in {corner.folder}")
     return path

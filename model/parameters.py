@@ -1,13 +1,17 @@
 """The model's parameter file: named values with units, written by the block benches.
 
 One line a parameter, `name [unit] = value value ...`, with `#` comments. A list follows its
-grid: the temperature grid, the noise frequency grid or the mismatch temperature grid.
+grid: the temperature grid, the noise frequency grid or the mismatch temperature grid. A
+covariance is a square matrix over one or two devices at the mismatch temperatures, written
+row by row.
 """
 
 import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
+
+import numpy as np
 
 
 class ParameterError(Exception):
@@ -21,6 +25,7 @@ class Spec:
     high: float
     grid: str = ""          # "", "temperature", "noise_frequency" or "sigma_temperature"
     above_low: bool = False  # the low bound itself is out of range
+    devices: int = 0         # a covariance over this many devices at each point of its grid
 
 
 # Each range is the physical one for this core, wide enough for every corner.
@@ -42,17 +47,23 @@ CORE = {
     "noise_vbe8": Spec("V/rtHz", 0.0, 1e-3, grid="noise_frequency", above_low=True),
 }
 
-# A sigma of zero means the decks ran without mismatch, so zero is out of range.
+# A variance of zero means the decks ran without mismatch, so a covariance's diagonal must be
+# above zero. vbe_covariance holds Vbe1 at every mismatch temperature, then Vbe8.
 MISMATCH = {
     "mismatch_instances": Spec("1", 2, 100000),
+    "offset_instances": Spec("1", 2, 100000),
     "sigma_temperature": Spec("C", -60.0, 175.0, grid="sigma_temperature"),
-    "sigma_vbe1": Spec("V", 0.0, 0.05, grid="sigma_temperature", above_low=True),
-    "sigma_vbe8": Spec("V", 0.0, 0.05, grid="sigma_temperature", above_low=True),
-    "sigma_offset": Spec("V", 0.0, 0.05, grid="sigma_temperature", above_low=True),
+    "vbe_covariance": Spec("V^2", -2.5e-3, 2.5e-3, grid="sigma_temperature", devices=2),
+    "offset_covariance": Spec("V^2", -2.5e-3, 2.5e-3, grid="sigma_temperature", devices=1),
     "sigma_unit": Spec("1", 0.0, 0.2, above_low=True),
 }
 
-SPECS = {**CORE, **MISMATCH}
+# the trim string's fine unit
+TRIM = {
+    "trim_unit": Spec("ohm", 1.0, 1e5, grid="temperature", above_low=True),
+}
+
+SPECS = {**CORE, **MISMATCH, **TRIM}
 LINE = re.compile(r"^([a-z][a-z0-9_]*)\s*\[([^\]]+)\]\s*=\s*(.+)$")
 
 
@@ -66,11 +77,11 @@ def write(path, values, comment=""):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def read(path, mismatch=False):
+def read(path, mismatch=False, trim=False):
     """Reads and checks a parameter file. Returns name -> float or list of floats.
 
-    Every parameter of CORE must be there, and of MISMATCH too when mismatch is asked for.
-    Nothing falls back to a default.
+    Every parameter of CORE must be there, and of MISMATCH and TRIM too when they are asked
+    for. Nothing falls back to a default.
     """
     path = Path(path)
     if not path.is_file():
@@ -107,7 +118,7 @@ def read(path, mismatch=False):
                     f"{spec.low:g} to {spec.high:g} {spec.unit}")
         values[name] = numbers if spec.grid else _scalar(path, number, name, numbers)
 
-    wanted = dict(CORE, **(MISMATCH if mismatch else {}))
+    wanted = dict(CORE, **(MISMATCH if mismatch else {}), **(TRIM if trim else {}))
     missing = [name for name in wanted if name not in values]
     if missing:
         raise ParameterError(f"{path}: missing parameter {', '.join(missing)}")
@@ -118,11 +129,29 @@ def read(path, mismatch=False):
         axis = values[grid]
         if any(later <= earlier for earlier, later in zip(axis, axis[1:])):
             raise ParameterError(f"{path}: {grid} must rise from value to value")
-        for name, spec in wanted.items():
-            if spec.grid == grid and name != grid and len(values[name]) != len(axis):
+        for name, spec in SPECS.items():
+            if spec.grid != grid or name == grid or name not in values:
+                continue
+            size = (spec.devices * len(axis)) ** 2 if spec.devices else len(axis)
+            if len(values[name]) != size:
                 raise ParameterError(
-                    f"{path}: {name} has {len(values[name])} values for {len(axis)} points of {grid}")
+                    f"{path}: {name} has {len(values[name])} values for {len(axis)} points of {grid}"
+                    + (f" and {spec.devices} device(s), expected {size}" if spec.devices else ""))
+            if spec.devices:
+                _check_covariance(path, name, values[name])
     return values
+
+
+def _check_covariance(path, name, numbers):
+    size = math.isqrt(len(numbers))
+    matrix = np.array(numbers).reshape(size, size)
+    scale = float(np.max(np.abs(matrix)))
+    if np.any(np.diag(matrix) <= 0):
+        raise ParameterError(f"{path}: {name} has a variance of zero or below on its diagonal")
+    if np.max(np.abs(matrix - matrix.T)) > 1e-9 * scale:
+        raise ParameterError(f"{path}: {name} is not symmetric")
+    if np.min(np.linalg.eigvalsh(matrix)) < -1e-9 * scale:
+        raise ParameterError(f"{path}: {name} is not positive semidefinite")
 
 
 def _scalar(path, number, name, numbers):
