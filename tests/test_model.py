@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import bandgap, blocks, parameters
+from model import bandgap, blocks, parameters, trim
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -113,8 +113,8 @@ def test_monte_carlo_is_fixed_by_its_seed():
 def test_offset_sigma_spreads_vref_by_the_offset_gain():
     values = parameters.read(CASES / "model_mismatch.txt", mismatch=True)
     ideal = bandgap.Core.from_parameters(values)
-    offset_only = bandgap.Mismatch(np.array([-40.0, 125.0]), np.zeros(2), np.zeros(2),
-                                   np.full(2, 1e-3), 0.0)
+    offset_only = bandgap.Mismatch.from_sigmas([-40.0, 125.0], np.full(2, 1e-12), np.full(2, 1e-12),
+                                               np.full(2, 1e-3), 0.0)
     vref = bandgap.monte_carlo(ideal, offset_only, 20000, seed=1)
     assert vref.std(axis=0) == pytest.approx(1e-3 * offset_gain(ideal), rel=0.03)
 
@@ -122,7 +122,8 @@ def test_offset_sigma_spreads_vref_by_the_offset_gain():
 def test_resistor_units_spread_the_ratio():
     values = parameters.read(CASES / "model_mismatch.txt", mismatch=True)
     ideal = bandgap.Core.from_parameters(values)
-    units_only = bandgap.Mismatch(np.array([-40.0, 125.0]), np.zeros(2), np.zeros(2), np.zeros(2), 0.01)
+    units_only = bandgap.Mismatch.from_sigmas([-40.0, 125.0], np.full(2, 1e-12), np.full(2, 1e-12),
+                                              np.full(2, 1e-12), 0.01)
     vref = bandgap.monte_carlo(ideal, units_only, 20000, seed=1)
 
     # small-signal shares of each string's relative error, from the same derivation as offset_gain
@@ -132,6 +133,170 @@ def test_resistor_units_spread_the_ratio():
     r1 = -(1 + re / ideal.r2b)
     spread = 0.01 * np.sqrt((r2a ** 2 + r2b ** 2) / 22 + r1 ** 2 / 2)
     assert vref.std(axis=0) == pytest.approx(spread * 11 * ideal_delta_vbe(ideal.temp_c), rel=0.03)
+
+
+def vbe1_only(correlation, sigma=1e-4):
+    return bandgap.Mismatch.from_sigmas([-40.0, 125.0], np.full(2, sigma), np.full(2, 1e-12),
+                                        np.full(2, 1e-12), 0.0, correlation=correlation)
+
+
+def test_vbe_draws_follow_the_covariance_over_temperature():
+    ideal = core("model_mismatch.txt")
+    together = bandgap.draw_parts(ideal, vbe1_only(1.0), 20000, seed=1)["vbe1"] - ideal.vbe1
+    apart = bandgap.draw_parts(ideal, vbe1_only(0.0), 20000, seed=1)["vbe1"] - ideal.vbe1
+    assert together.std(axis=0) == pytest.approx(1e-4, rel=0.03)
+    assert apart.std(axis=0)[[0, 2]] == pytest.approx(1e-4, rel=0.03)
+    # one number at both ends cancels in the difference; independent ends add in power
+    assert np.std(together[:, 2] - together[:, 0]) < 1e-9
+    assert np.std(apart[:, 2] - apart[:, 0]) == pytest.approx(math.sqrt(2) * 1e-4, rel=0.03)
+    # 27 C sits 67/165 of the way from -40 C, so independent ends give it this sigma
+    share = 67 / 165
+    assert apart[:, 1].std() == pytest.approx(1e-4 * math.hypot(1 - share, share), rel=0.03)
+
+
+def test_vbe1_and_vbe8_are_drawn_from_their_own_blocks():
+    ideal = core("model_mismatch.txt")
+    parts = bandgap.draw_parts(ideal, bandgap.Mismatch.from_parameters(
+        parameters.read(CASES / "model_mismatch.txt", mismatch=True)), 20000, seed=2)
+    assert (parts["vbe1"] - ideal.vbe1).std(axis=0) == pytest.approx(1e-4, rel=0.03)
+    assert (parts["vbe8"] - ideal.vbe8).std(axis=0) == pytest.approx(5e-5, rel=0.03)
+    assert abs(np.corrcoef(parts["vbe1"][:, 0], parts["vbe8"][:, 0])[0, 1]) < 0.03
+
+
+def test_mismatch_sigmas_come_from_the_diagonal():
+    mismatch = bandgap.Mismatch.from_parameters(parameters.read(CASES / "model_mismatch.txt", mismatch=True))
+    assert mismatch.sigma("vbe1") == pytest.approx([1e-4, 1e-4])
+    assert mismatch.sigma("vbe8") == pytest.approx([5e-5, 5e-5])
+    assert mismatch.sigma("offset") == pytest.approx([1e-3, 1e-3])
+    assert mismatch.scaled_offset(0.5).sigma("offset") == pytest.approx([5e-4, 5e-4])
+
+
+def test_sigma_bounds_hold_the_textbook_case():
+    # 30 degrees of freedom: chi-square 46.979 and 16.791 at 0.975 and 0.025
+    low, high = bandgap.sigma_bounds(1.0, 31)
+    assert low == pytest.approx(math.sqrt(30 / 46.979), rel=1e-4)
+    assert high == pytest.approx(math.sqrt(30 / 16.791), rel=1e-4)
+
+
+# 27 C between grid points
+
+def test_a_cubic_is_carried_exactly_to_27_c():
+    grid = np.arange(-40.0, 126.0, 5.0)
+    curve = 1.2 + 1e-4 * grid - 2e-6 * grid ** 2 + 3e-9 * grid ** 3
+    assert bandgap.on_grid(grid, curve, 27)[0] == pytest.approx(1.2 + 27e-4 - 2e-6 * 729 + 3e-9 * 19683, abs=1e-12)
+
+
+def test_core_gains_27_c_and_keeps_its_points():
+    ideal = core()
+    grid = np.array([-40.0, -10.0, 20.0, 50.0, 80.0, 125.0])
+    values = parameters.read(CASES / "model_ideal.txt")
+    for name in ("bias_current", "vbe1", "vbe8", "ideality1", "ideality8", "r2a", "r2b", "r1", "offset"):
+        values[name] = np.interp(grid, ideal.temp_c, values[name])
+    values["temperature"] = grid
+    wide = bandgap.Core.from_parameters(values)
+    added = wide.with_temperature(27)
+    assert list(added.temp_c) == [-40.0, -10.0, 20.0, 27.0, 50.0, 80.0, 125.0]
+    kept = np.delete(np.arange(7), 3)
+    assert bandgap.solve(added).vref[kept] == pytest.approx(bandgap.solve(wide).vref, abs=1e-12)
+    assert added.with_temperature(27) is added
+
+
+def test_a_temperature_off_the_grid_is_refused():
+    with pytest.raises(ValueError, match="25"):
+        bandgap.index_of(np.array([-40.0, 27.0, 125.0]), 25)
+
+
+# trim
+
+def trim_case():
+    values = parameters.read(CASES / "trim_ideal.txt", trim=True)
+    ideal = bandgap.Core.from_parameters(values)
+    return ideal, np.asarray(values["trim_unit"])
+
+
+def parts_with_offsets(ideal, steps, unit):
+    """Parts whose amplifier offset is a whole number of steps at every temperature: an offset
+    of -n r I1 lifts VREF by n steps, and code 64 - n then gives back the ideal core."""
+    i1 = bandgap.solve(ideal).i1
+    count = len(steps)
+    parts = {name: np.tile(getattr(ideal, name), (count, 1))
+             for name in ("vbe1", "vbe8", "r2a", "r2b", "r1")}
+    parts["offset"] = -np.asarray(steps, dtype=float)[:, None] * unit * i1
+    return parts
+
+
+def test_ideal_part_trims_to_the_reset_code_with_no_error():
+    ideal, unit = trim_case()
+    target = bandgap.solve(ideal).vref[1]
+    trimmed = trim.trim(ideal, parts_with_offsets(ideal, [0], unit), unit, target)
+    assert list(trimmed.code) == [64]
+    assert abs(trimmed.error[0]) < 1e-12
+    assert trimmed.vref[0] == pytest.approx(bandgap.solve(ideal).vref, abs=1e-12)
+
+
+@pytest.mark.parametrize("steps", [[5, -7], [-7, 5], [1, -1], [63, -63]])
+def test_part_offset_by_whole_steps_trims_back_with_no_error(steps):
+    ideal, unit = trim_case()
+    target = bandgap.solve(ideal).vref[1]
+    trimmed = trim.trim(ideal, parts_with_offsets(ideal, steps, unit), unit, target)
+    assert list(trimmed.code) == [64 - n for n in steps]
+    assert np.max(np.abs(trimmed.error)) < 1e-9
+    assert trimmed.vref == pytest.approx(np.tile(bandgap.solve(ideal).vref, (2, 1)), abs=1e-9)
+
+
+def test_the_step_raises_vref_by_the_loop_gain_times_r_i1():
+    ideal, unit = trim_case()
+    base = bandgap.solve(ideal)
+    step = bandgap.solve(ideal, trim=unit).vref - base.vref
+    # a gate raised by r I1 is an offset of -r I1, which the loop carries at about 13
+    assert step == pytest.approx(unit * base.i1 * offset_gain(ideal), rel=0.01)
+
+
+@pytest.mark.parametrize("steps, code, sign", [([80], 0, 1), ([-80], 127, -1)])
+def test_a_part_beyond_the_range_is_clamped_and_its_error_shows(steps, code, sign):
+    ideal, unit = trim_case()
+    target = bandgap.solve(ideal).vref[1]
+    trimmed = trim.trim(ideal, parts_with_offsets(ideal, steps, unit), unit, target)
+    assert list(trimmed.code) == [code]
+    step = (bandgap.solve(ideal, trim=unit).vref - bandgap.solve(ideal).vref)[1]
+    short = abs(steps[0]) - (64 if code == 0 else 63)
+    # the step shrinks and grows by some 10% over the range, so the error is known that well
+    assert sign * trimmed.error[0] == pytest.approx(short * step, rel=0.15)
+
+
+def test_codes_never_leave_the_range():
+    ideal, unit = trim_case()
+    target = bandgap.solve(ideal).vref[1]
+    trimmed = trim.trim(ideal, parts_with_offsets(ideal, np.arange(-120, 121, 3), unit), unit, target)
+    assert trimmed.code.min() == 0 and trimmed.code.max() == 127
+    assert np.all(np.diff(trimmed.code) <= 0)
+
+
+def test_centred_target_keeps_a_curve_already_centred():
+    ideal, unit = trim_case()
+    vref = bandgap.solve(ideal).vref
+    nominal = 0.5 * (vref.max() + vref.min())
+    assert trim.centred_target(ideal, unit, nominal) == pytest.approx(vref[1], abs=1e-9)
+    assert trim.centred_target(ideal, unit, nominal + 1e-3) > vref[1] + 0.5e-3
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_box_is_the_larger_of_the_high_and_the_low(flip):
+    nominal = 1.0
+    # highest 0.2 and 0.4 % (mean 0.3, sigma 0.1), lowest -0.1 and -0.3 % (mean -0.2, sigma 0.1)
+    vref = nominal * (1 + 1e-2 * np.array([[0.2, -0.1, 0.0], [0.4, 0.0, -0.3]]))
+    if flip:
+        vref = 2 * nominal - vref[::-1, ::-1]
+    trimmed = trim.Trimmed(code=np.array([60, 70]), vref=vref, error=np.array([1e-4, -3e-4]))
+    result = trim.box(trimmed, nominal, nominal, band_pct=0.35)
+    high, low = (0.5, -0.6) if flip else (0.6, -0.5)
+    assert result.high_pct == pytest.approx(high)
+    assert result.low_pct == pytest.approx(low)
+    assert result.box_pct == pytest.approx(0.6)
+    assert result.within_pct == pytest.approx(50.0)
+    # |error| 0.01 and 0.03 %: mean 0.02, sigma 0.01
+    assert result.error_pct == pytest.approx(0.05)
+    assert (result.code_low, result.code_high) == (60, 70)
 
 
 # worst-case picks, each with unequal values in both orders
@@ -230,8 +395,11 @@ def test_bad_parameter_file_fails_naming_the_parameter(case, says):
 
 
 @pytest.mark.parametrize("case, says", [
-    ("model_no_offset_sigma.txt", "sigma_offset"),
-    ("model_zero_sigma.txt", "sigma_offset"),
+    ("model_no_offset_sigma.txt", "offset_covariance"),
+    ("model_zero_sigma.txt", "offset_covariance.*variance of zero"),
+    ("model_covariance_short.txt", "offset_covariance has 3 values"),
+    ("model_covariance_asymmetric.txt", "offset_covariance is not symmetric"),
+    ("model_covariance_negative.txt", "offset_covariance is not positive semidefinite"),
 ])
 def test_bad_mismatch_file_fails_naming_the_parameter(case, says):
     with pytest.raises(parameters.ParameterError, match=says):
@@ -244,9 +412,15 @@ def test_missing_parameter_file_fails(tmp_path):
 
 
 def test_mismatch_is_not_asked_of_a_model_file():
-    assert "sigma_offset" not in parameters.read(CASES / "model_ideal.txt")
-    with pytest.raises(parameters.ParameterError, match="sigma"):
+    assert "offset_covariance" not in parameters.read(CASES / "model_ideal.txt")
+    with pytest.raises(parameters.ParameterError, match="covariance"):
         parameters.read(CASES / "model_ideal.txt", mismatch=True)
+
+
+@pytest.mark.parametrize("case", ["trim_missing_unit.txt", "trim_garbled.txt"])
+def test_bad_trim_file_fails_naming_the_unit(case):
+    with pytest.raises(parameters.ParameterError, match="trim_unit"):
+        parameters.read(CASES / case, trim=True)
 
 
 # the command benches outside signoff
@@ -271,12 +445,13 @@ def corner_files(folder, header_text):
     return header, netlist
 
 
-def test_yield_fails_without_a_seed(tmp_path):
+@pytest.mark.parametrize("bench", ["yield", "trim"])
+def test_mismatch_benches_fail_without_a_seed(tmp_path, bench):
     header, netlist = corner_files(tmp_path, ".param MC_MM_SWITCH=0\n")
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(header),
                        SIGNOFF_NETLIST=str(netlist), SIGNOFF_VDD="1.6", SIGNOFF_TEMP="27",
                        SIGNOFF_SEED="")
-    result = run_command("yield", environment)
+    result = run_command(bench, environment)
     assert result.returncode != 0
     assert "SIGNOFF_SEED" in result.stderr
 
