@@ -118,3 +118,32 @@ plots: netlists layout
 	signoff sim $(CONFIG) $(PLOT_BENCHES) --samples 0 -j $(JOBS) --out build/plots/runs >build/plots.log
 	signoff sim $(CONFIG) yield -j $(JOBS) --out build/plots/yield >>build/plots.log
 	$(PYTHON) doc/plots.py
+
+.PHONY: spread trim-prediction
+
+# The model's spread of VREF(125 C) - VREF(27 C) and VREF(-40 C) - VREF(27 C) against 40 transistor
+# samples of the tempco bench, each corner at its own supply, run once outside CI.
+spread: netlists layout
+	@mkdir -p build/model
+	signoff sim $(CONFIG) tempco --corner ss_cold,ff_hot --samples 40 -j 2 --out build/model/spread >build/model/spread.log
+	signoff sim $(CONFIG) yield --corner ss_cold --at vdd=1.6 -j 2 --out build/model/spread_ss >build/model/spread_model.log
+	signoff sim $(CONFIG) yield --corner ff_hot --at vdd=2.0 -j 2 --out build/model/spread_ff >>build/model/spread_model.log
+	$(PYTHON) -m model.spread build/model/spread/spec/tempco build/model/spread_ss/spec/yield \
+		build/model/spread_ff/spec/yield
+
+# The model's box after a trim at 27 C and 1.8 V, on its two seeds at each corner, run once outside
+# CI. A signoff sample is at least two runs, so each corner prints both seeds.
+TRIM_FIGURES := trim_box_pct trim_high_pct trim_low_pct trim_margin_pct trim_within_pct trim_error_27_pct \
+	trim_code_low trim_code_high trim_target_offset_pct trim_step_27_mv sigma_offset_mv spread_125_mv
+
+trim-prediction: netlists layout
+	@mkdir -p build/model
+	signoff sim signoff/records/model_trim.toml trim --corner $(CORNERS) --at vdd=1.8 --samples 2 -j 2 \
+		--out build/model/trim >build/model/trim.log
+	@{ echo corner seed box_pct high_pct low_pct margin_pct within_0.75_pct error_27C_pct code_low code_high \
+		target_offset_pct step_27C_mV sigma_offset_mV spread_125_mV; \
+	for corner in tt ss_cold ff_hot; do for seed in 1 2; do \
+		$(call figures,$$corner $$seed,$(TRIM_FIGURES)) \
+			build/model/trim/spec/trim/$${corner}_vdd_1.8_sample_$$seed/command.log || exit 1; \
+	done; done; } >build/model/trim.txt
+	@column -t build/model/trim.txt
