@@ -120,47 +120,59 @@ def yield_bench(corner):
     say_mismatch(values, mismatch, vref, core.temp_c)
 
 
-def trim_bench(corner, offset_factor=1.0):
-    """The trimmed box at the corner. The output noise is left out: the tester averages its
-    reading at 27 C, and the box is a DC figure."""
-    values, core, mismatch = mismatch_model(corner, trim_unit=True)
-    mismatch = mismatch.scaled_offset(offset_factor)
-    nominal = nominal_vref()
-    core = core.with_temperature(27)
+def trim_prediction(values, seed, nominal, offset_factor=1.0, target=None):
+    """The trimmed box from a parameter file's values, as figures in print order, with the
+    trimmed parts. offset_factor scales the amplifier's offset sigma, for what-if runs; target
+    (V) replaces the centred one."""
+    core = bandgap.Core.from_parameters(values).with_temperature(27)
+    mismatch = bandgap.Mismatch.from_parameters(values).scaled_offset(offset_factor)
     unit = bandgap.on_grid(np.asarray(values["temperature"]), values["trim_unit"], core.temp_c)
     at_27 = bandgap.index_of(core.temp_c, 27)
 
-    target = trim.centred_target(core, unit, nominal)
-    parts = bandgap.draw_parts(core, mismatch, DRAWS, seed=int(corner.seed))
+    if target is None:
+        target = trim.centred_target(core, unit, nominal)
+    parts = bandgap.draw_parts(core, mismatch, DRAWS, seed=seed)
     untrimmed = bandgap.solve(core, **parts).vref
     trimmed = trim.trim(core, parts, unit, target)
     result = trim.box(trimmed, nominal, target, TRIMMED_BAND_PCT)
     mean = bandgap.solve(core)
     step = bandgap.solve(core, trim=unit).vref - mean.vref
+    untrimmed_high, untrimmed_low = trim.extremes(untrimmed, nominal)
+    figures = {
+        "trim_box_pct": (result.box_pct, 4),
+        "trim_high_pct": (result.high_pct, 4),
+        "trim_low_pct": (result.low_pct, 4),
+        "trim_margin_pct": (TRIMMED_BAND_PCT - result.box_pct, 4),
+        "trim_within_pct": (result.within_pct, 5),
+        "trim_error_27_pct": (result.error_pct, 4),
+        "trim_code_low": (result.code_low, 3),
+        "trim_code_high": (result.code_high, 3),
+        "trim_target": (target, 7),
+        "trim_target_offset_pct": (100 * (target - nominal) / nominal, 4),
+        "trim_step_27_mv": (1e3 * step[at_27], 4),
+        "trim_step_125_mv": (1e3 * step[-1], 4),
+        "trim_unit_27_ohm": (unit[at_27], 5),
+        "branch_current_27_ua": (1e6 * mean.i1[at_27], 5),
+        "untrimmed_high_pct": (untrimmed_high, 4),
+        "untrimmed_low_pct": (untrimmed_low, 4),
+        "draws": (DRAWS, 6),
+    }
+    return figures, trimmed, untrimmed, core, mismatch
+
+
+def trim_bench(corner):
+    """The trimmed box at the corner. The output noise is left out: the tester averages its
+    reading at 27 C, and the box is a DC figure."""
+    values, _, _ = mismatch_model(corner, trim_unit=True)
+    nominal = nominal_vref()
+    figures, trimmed, untrimmed, core, mismatch = trim_prediction(values, int(corner.seed), nominal)
     np.savetxt(corner.folder / "trim_draws.txt",
-               np.column_stack([trimmed.code, 100 * trimmed.error / target,
+               np.column_stack([trimmed.code, 100 * trimmed.error / figures["trim_target"][0],
                                 100 * (trimmed.vref.max(axis=1) - nominal) / nominal,
                                 100 * (trimmed.vref.min(axis=1) - nominal) / nominal]),
                header="code error_27C_pct highest_pct lowest_pct", fmt="%.6g")
-
-    say("trim_box_pct", result.box_pct, 4)
-    say("trim_high_pct", result.high_pct, 4)
-    say("trim_low_pct", result.low_pct, 4)
-    say("trim_margin_pct", TRIMMED_BAND_PCT - result.box_pct, 4)
-    say("trim_within_pct", result.within_pct, 5)
-    say("trim_error_27_pct", result.error_pct, 4)
-    say("trim_code_low", result.code_low)
-    say("trim_code_high", result.code_high)
-    say("trim_target", target, 7)
-    say("trim_target_offset_pct", 100 * (target - nominal) / nominal, 4)
-    say("trim_step_27_mv", 1e3 * step[at_27], 4)
-    say("trim_step_125_mv", 1e3 * step[-1], 4)
-    say("trim_unit_27_ohm", unit[at_27], 5)
-    say("branch_current_27_ua", 1e6 * mean.i1[at_27], 5)
-    high, low = trim.extremes(untrimmed, nominal)
-    say("untrimmed_high_pct", high, 4)
-    say("untrimmed_low_pct", low, 4)
-    say("draws", DRAWS)
+    for name, (value, digits) in figures.items():
+        say(name, value, digits)
     say_mismatch(values, mismatch, untrimmed, core.temp_c)
 
 

@@ -477,3 +477,37 @@ def test_pwl_table_has_commas_between_every_number():
 def test_recorded_nominal_is_read():
     from model.__main__ import nominal_vref
     assert 1.2 < nominal_vref() < 1.3
+
+
+# the spread table
+
+def tempco_log(folder, corner, sample, vref, hot, cold, withheld=False):
+    run = folder / f"{corner}_sample_{sample}"
+    run.mkdir(parents=True)
+    lines = [f"vref = {vref}", f"vref_125 = {hot}", f"vref_m40 = {cold}"]
+    lines.append("tempco: vref left the 10% band around nominal, figure withheld" if withheld else "tc_ppm = 20")
+    (run / "run.log").write_text("\n".join(lines) + "\n")
+
+
+def test_spread_of_the_transistors_leaves_out_withheld_sweeps(tmp_path):
+    from model import spread
+    # VREF(125 C) - VREF(27 C) of -1 and -3 mV (sigma 1.414 mV), VREF(-40 C) - VREF(27 C) of 2 and 2 mV
+    tempco_log(tmp_path, "ss_cold", 1, 1.240, 1.239, 1.242)
+    tempco_log(tmp_path, "ss_cold", 2, 1.241, 1.238, 1.243)
+    tempco_log(tmp_path, "ss_cold", 3, 1.241, 1.180, 1.243, withheld=True)
+    hot, cold, kept, withheld = spread.transistor_spread(tmp_path, "ss_cold")
+    assert hot == pytest.approx(math.sqrt(2), rel=1e-6)
+    assert cold == pytest.approx(0.0, abs=1e-9)
+    assert (kept, withheld) == (2, 1)
+
+
+def test_spread_fails_on_a_missing_figure(tmp_path):
+    from model import spread
+    tempco_log(tmp_path, "ff_hot", 1, 1.240, 1.239, 1.242)
+    tempco_log(tmp_path, "ff_hot", 2, 1.240, 1.239, 1.242)
+    log = tmp_path / "ff_hot_sample_2" / "run.log"
+    log.write_text(log.read_text().replace("vref_125", "vref_12"))
+    with pytest.raises(spread.SpreadError, match="vref_125"):
+        spread.transistor_spread(tmp_path, "ff_hot")
+    with pytest.raises(spread.SpreadError, match="no ff_hot runs"):
+        spread.model_spread([tmp_path], "ff_hot")
