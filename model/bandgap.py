@@ -16,7 +16,7 @@ VREF = Vbe1 + (R2/R1) VT ln 8 = Vbe8 + (1 + R2/R1) VT ln 8.
 from dataclasses import dataclass
 
 import numpy as np
-from scipy import interpolate, optimize, stats
+from scipy import interpolate, stats
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
