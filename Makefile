@@ -180,3 +180,13 @@ trim-prediction: netlists layout
 			build/model/trim/spec/trim/$${corner}_vdd_1.8_sample_$$seed/command.log || exit 1; \
 	done; done; } >build/model/trim.txt
 	@column -t build/model/trim.txt
+
+# The README's results tables, from a `signoff run` of every configuration whose folders are in
+# RUNS (build/signoff after `make signoff` and the drawn blocks' runs, or those of a CI clone).
+RUNS ?= build/signoff
+COMMIT ?= $(shell git rev-parse --short HEAD)
+
+.PHONY: results
+
+results:
+	$(PYTHON) doc/results.py $(RUNS) $(COMMIT)

@@ -41,13 +41,16 @@ model/ is a Python model of VREF(T) with numpy and scipy. For each temperature i
 
 | Block bench | Fixture | Parameters |
 |---|---|---|
-| PNP array | benches/model/pnp_fixture.sp | Vbe of the 1x unit and of the 8x group at VT ln 8 / R1 and at twice it, from -40 to 125 C; noise densities |
+| PNP array | benches/model/pnp_fixture.sp | Vbe of the 1x unit and of the 8x group at VT ln 8 / R1 and at twice it, from -40 to 125 C, fed by ideal current sources; noise densities |
 | resistor array | benches/model/res_fixture.sp | R2a, R2b and R1 from -40 to 125 C |
 | amplifier, input quad, PTAT mirror and start-up | benches/model/amplifier_fixture.sp | offset over temperature around a core of controlled sources set by the model's first pass; input noise density |
+| trim unit | benches/model/trim_unit_fixture.sp | one fine unit of the trim string (res_high_po 2.85 x 0.99 um, 256 Ohm at tt and 27 C) from -40 to 125 C |
 
-The blocks write plain text (model/parameters.py: one `name [unit] = values` line each). A missing, empty or garbled file, an unknown unit, a list of the wrong length or a value outside its physical range stops the model with a message that names the parameter; nothing falls back to a default.
+Each block curve is carried onto a grid that holds 27 C by a cubic spline, so the figures labelled 27 C are taken there. The blocks write plain text (model/parameters.py: one `name [unit] = values` line each). A missing, empty or garbled file, an unknown unit, a list of the wrong length, a value outside its physical range, or a covariance that is not symmetric and positive semidefinite stops the model with a message that names the parameter; nothing falls back to a default.
 
-Two command benches in signoff/rein_centroid.toml run it. `python3 -m model model` builds the model at the corner, runs the tempco bench's deck in the same folder, and prints agreement_mv, the largest difference over -40 to 125 C. `python3 -m model yield` runs as a mismatch sample: it also measures the sigmas from 64 PNP arrays, 64 resistor arrays and 80 amplifiers with their quads, each instance its own draw, and then draws 5000 parts with a fixed seed at the corner's process and 1.6 V. A part counts when it stays within 2% of nominal at every temperature.
+Two command benches in signoff/rein_centroid.toml run it. `python3 -m model model` builds the model at the corner, runs the tempco bench's deck in the same folder, and prints agreement_mv, the largest difference over -40 to 125 C. `python3 -m model yield` runs as a mismatch sample. It measures the spreads from 64 PNP arrays, 64 resistor arrays and 240 amplifiers with their quads, each instance its own draw, at eight temperatures from -40 to 125 C, and then draws 5000 parts with a fixed seed at the corner's process and 1.6 V. A part counts when it stays within 2% of nominal at every temperature. The PNP arrays' draws at -40 and 125 C are nearly uncorrelated, so each part's Vbe errors are drawn from the covariance over temperature that the arrays give, not as one number scaled by each temperature's sigma. The amplifier's offset sigma is printed with its 95% confidence interval.
+
+A third command, `python3 -m model trim`, predicts what a trim at 27 C and 1.8 V leaves. A code c moves the pair's gate by (c - 64) r I1, with r the fine unit's resistance and I1 the 1x branch's current at each temperature. Each of the 5000 parts is trimmed to the nearest code (0 to 127) to a target that centres the corner's mean curve about nominal, and its VREF from -40 to 125 C at that code gives its highest and lowest deviation. `make trim-prediction` runs it outside CI (signoff/records/model_trim.toml), and `make spread` compares the model's spread of VREF(125 C) - VREF(27 C) and VREF(-40 C) - VREF(27 C) with 40 mismatch samples of the tempco bench.
 
 ## Results
 

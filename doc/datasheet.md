@@ -97,6 +97,27 @@ VREF must drive only a MOS gate and a capacitor of 3 to 24 pF. M_out is the core
 
 Ranges are the lowest and highest over the last 2 ms of a 3 ms hold; at ff_hot with 10 kOhm the part cycles between on and off. With 1 uA forced in, VREF at ss_cold sits above the 1.6 V supply, held by the junctions of the devices on VREF.
 
+### External filter on VREF
+
+The closed-loop output impedance has a negative real part over a band around the tail bias's 4 kHz low-pass, so VREF is not a passive output there. Within the stated load (a MOS gate and 3 to 24 pF) the loop holds every margin above. An external RC filter, which a user may add against the noise, needs a series resistor. These figures come from `make zout` on the circuit of commit a93ecbe (extracted core), with the next stage of the benches in place:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Most negative real part of Zout | -9.05 kOhm at 10.2 kHz | -6.79 kOhm at 7.8 kHz | -6.43 kOhm at 12.3 kHz |
+| Band where the real part is negative | 1.0 to 34.8 kHz | 1.1 to 24.4 kHz | 1.9 to 38.2 kHz |
+| Smallest resistor in series with 3 nF for a stable loop with 45 deg and 6 dB | 20 kOhm | 15 kOhm | 15 kOhm |
+| 3 nF behind 1 kOhm: VREF 600 us after a 10 us ramp, and settling | 0.27 V, oscillates | 0.21 V, oscillates | 0.18 V, stays at 0.91 V |
+| 3 nF behind 10 kOhm | 0.28 V, 1057 us | 0.22 V, 1260 us | 0.19 V, 1716 us |
+| 3 nF behind 100 kOhm | 0.80 V, 674 us | 0.32 V, 947 us | 0.28 V, 1547 us |
+| 1 nF behind 10 kOhm | 1.241 V, 368 us | 1.237 V, 467 us | 1.238 V, 582 us |
+| 100 pF behind 10 kOhm | 1.242 V, 88 us | 1.239 V, 96 us | 1.236 V, 71 us |
+
+Settling is the time from the end of the ramp until VREF stays within 1% of its final value. Stability is decided by a 50 nA kick into VREF from the operating point, because with 3 nF the open loop has poles in the right half-plane and the loop bench's phase reading wraps past 180 degrees. The margins are read as distances from the critical point. With 3 nF directly on VREF, or behind 1 or 3 kOhm, VREF oscillates at every corner. At tt with 3 nF behind 10 kOhm the kick grows, while the start-up into the same filter settles, so that filter sits on the stability boundary. We state 20 kOhm as the smallest series resistance. The start-up current is bounded, so a nanofarad filter adds about a millisecond to power-up.
+
+![Output impedance](zout.png)
+
+Real part of the output impedance at VREF against frequency at the three corners, extracted core, from the same run.
+
 ## Curves
 
 ![VREF over temperature](vref_temp.png)

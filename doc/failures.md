@@ -171,3 +171,37 @@ The first load hold had no gate of its own on EN. While EN is low the kick is on
 - The first resistive-load deck drove both load switches from one source with two thresholds, so its second window had 10 kOhm and 50 kOhm in parallel. Each resistor now has its own run.
 - With a 200 us hold, 50 kOhm at tt looked harmless on the landed circuit (0.06 mV low, IPTAT 2.44 uA). Longer runs showed M_out turning off after about 300 us and then a relaxation oscillation. The resistive runs now hold the load for 3 ms and report the range.
 - With uic, the latch bench never started latched: at its first point g was already at 1.0 V and d2 at 1.8 V. Without uic the .ic nodes are held for the operating point, and the bench withholds recover_us unless every held node starts within 1 mV of its .ic value.
+
+## The model's repairs, the supply switch and the settled readings
+
+These notes come from the work on the model's mismatch over temperature, the trim's prediction and the repairs after the review of the loop and start-up work. Transistor figures come from the project's benches with the PNP array, the resistor array and the input quad extracted and the other blocks as schematics; model figures say so.
+
+### Start-up switch whose drop followed the supply
+
+At ss_cold the supply rejection at 100 Hz was 52.7 dB and at 1 kHz 52.5 dB, against 88 dB at tt, and settled VREF moved 0.19 mV from 1.6 to 2.0 V. XMKP, the switch that cuts the load's output side off g while kicking, had its body on VDD, so the body effect raised its threshold, and with its gate near 0 V its drive was g less that threshold. At ss_cold and -40 C it dropped 32 mV, and that drop followed VDD and took XMP1's drain with it. Four attempts:
+
+1. A matched always-on twin of XMKP in the diode branch, gate on vss (w=2 and l=0.5, then w=4, 8, 20 and l=1). From a transient's state it gave 75.1 / 67.8 / 47.7 dB at 100 Hz, 1 kHz and 10 kHz at ss_cold, but with the nodesets of benches/nodeset.sp the DC solution at ss_cold fell on the start-up trip (VREF 0.816 V), so the psrr bench withheld its figure and the tempco sweep ran at 0.80 to 0.82 V. The nodesets put va and vb at 0.6 V, where they sit at 0.77 V at ss_cold, and the first Newton solve then leaves the branch to gmin stepping.
+2. XMKP and a twin moved to the VDD side of each load half: the same landing on the trip branch.
+3. A wider XMKP with its body on VDD: w=10 gave 57.5 dB at 1 kHz, under the 60 dB now asked, and w=20 61.7 dB for ten times the gate area on g.
+4. XMKP in its own well on its source (pg), w=4 and l=0.35: 82.7 / 66.5 / 46.0 dB at ss_cold, but the 10 kHz figure fell 0.4 to 0.8 dB at every corner through the switch's gate area between g and kick2. At w=2 (kept) the drop is 5.8 mV at ss_cold and 2.6 mV at tt, the rejection 75.9 / 66.5 / 46.5 dB at ss_cold, and the 10 kHz figures move under 0.3%.
+
+The new rows psrr_1k (60 dB at 1 kHz) and line_regulation (0.01% from 1.6 to 2.0 V at -40, 27 and 125 C) catch the old switch: 52.5 dB, and 0.0157% at ss_cold and -40 C. At 27 C alone the old switch gave 0.0024%, so the row reaches both temperature ends.
+
+### VREF read before it had settled
+
+The operating, startup, enable and latch benches read VREF 140 to 250 us after the supply ramp or the enable edge. Since the tail's 4 kHz low-pass VREF comes within 0.01% of its DC value only 200 to 270 us after a 10 us ramp, so at tt the operating bench read 1.240411 V where the DC operating point gives 1.241787 V, and the recorded nominal sat 1.4 mV (0.11%) low. The benches now run to 500 us or more (the enable bench to 600 us) and read their final value over the last 10 us, 480 us after the edge, where VREF is within 0.0003% of the DC value at every corner. The operating bench checks that against an operating point at the same supply (row settled_vref), and the nominal was taken again. Judged against the settled value, start-up at ss_cold and -40 C takes 40.3 us, not 39.3. The longer runs cost nothing, because the print step went from 20 to 50 or 100 ns: the operating bench takes the same 5 s at tt.
+
+### Test command that needed CI's packages
+
+In a fresh clone with a fresh Python environment `make test` stopped with "No module named pytest", because only .ci/run installed requirements.txt. `make test`, `make signoff` and `make plots` now install it first, once for each change of the file.
+
+### The model's repairs
+
+- The transistors' spread of VREF(125 C) - VREF(27 C) was first counted at 8.9 mV at ss_cold, because 3 of the 40 tempco samples leave the operating branch mid-sweep. The spread script now leaves out the samples whose tc_ppm the bench withheld, and counts them.
+- 27 C could not join the mismatch temperatures of the PNP arrays' deck, because a DC temperature sweep can't step unevenly and the file came back a row short. Each temperature is now its own operating point.
+- The trim's clamping test first held the clamped error to 5%, which failed because the step changes by about 10% over the code range. It holds 15%, which still catches a factor of 2 or a swapped sign.
+- signoff runs a sample count of 0 or of 2 and more, so `make trim-prediction` runs two seeds at each corner and prints both.
+
+### Loop margins with a large external filter
+
+With 3 nF on VREF the loop bench's reading of the phase margin gave 265 to 443 degrees, or 95 degrees after wrapping, while the circuit relaxed with 65 mV swings. The open loop then has poles in the right half-plane, which show as a phase climbing through +180 degrees. The zout decks read each margin as the distance from the critical point and decide stability with a closed-loop kick of 50 nA. Their first kick windows, 100 to 300 us against 800 to 1000 us, fell between the swings of a 540 us relaxation and called it decaying; 400 us windows in a 1.5 ms run do not.
