@@ -33,7 +33,8 @@ XMNB nbd nbd vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=
 * While the start-up kicks, two plain M_out units join the copy and a bypass shorts the
 * low-pass, so the tail comes up with the core. The degenerated copy alone charged XCF too
 * slowly at -40 C, and the starved first stage let VREF run to the supply after the kick.
-* Shorting the degeneration instead left the tail several times too strong at ff_hot.
+* Shorting the degeneration instead left the tail several times too strong at ff_hot, and one
+* plain unit let VREF peak 15% high at ff, -40 C with high R and C.
 XMSR sk kickb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switch, on while kicking
 XMPK1 nbd g sk vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ M_out unit, the copy of the design before degeneration
 XMPK2 nbd g sk vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ M_out unit
@@ -66,10 +67,17 @@ XRF24 nf23 nbias vss sky130_fd_pr__res_high_po w=0.35 l=180
 XCF nbias vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70  $ 10 pF
 XMSW nbd kick nbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ bypass while kicking
 
+* latch release
+* With g near ground the copy runs at its limit, and nbias, left high, holds the first stage
+* latched and then pulls VREF low while it decays: the latch bench at sf and -40 C took 125 us.
+* XMPL ties nbias to nbd only while g is a threshold below nbias. In operation g sits 0.19 V or
+* more above nbias (ss and sf at -40 C). The well is on nbias because on VDD it barely turns on.
+XMPL nbd g nbias nbias sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ lvt for drive with g near 0.2 V; w=1 gave 98 us
+
 * estimated wire loads
 Cw_iptat iptat vss 10f
 Cw_nbd nbd vss 5f
 Cw_sb sb vss 5f
 Cw_sk sk vss 3f
-Cw_nbias nbias vss 10f
+Cw_nbias nbias vss 10f  $ with XMPL's well
 .ends ptat_mirror
