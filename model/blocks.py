@@ -23,7 +23,14 @@ TRIM_FIXTURE = [BENCHES / "model" / "trim_unit_fixture.sp"]
 TEMPERATURES = np.arange(-40.0, 126.0, 5.0)
 # 27 C is here for the trim. The PNP draws lose most of their correlation over 50 C or so,
 # so the points are closer than that.
-SIGMA_TEMPERATURES = np.array([-40.0, -15.0, 10.0, 27.0, 50.0, 75.0, 100.0, 125.0])
+# The mismatch decks sweep temperature from 27 C outward, down to -40 C and up to 125 C, in even
+# steps that hold both ends (4.1875 and 6.125 C are exact in binary, so no end point is lost),
+# and keep every fourth point. With steps of 24.5 C one amplifier instance in 240 jumped off
+# its branch at 125 C; the finer steps cost no time that shows beside the deck's set-up.
+SWEEP_DOWN = np.linspace(27.0, -40.0, 17)
+SWEEP_UP = np.linspace(27.0, 125.0, 17)
+KEPT = slice(None, None, 4)
+SIGMA_TEMPERATURES = np.concatenate([SWEEP_DOWN[KEPT][::-1], SWEEP_UP[KEPT][1:]])
 NOISE_SWEEP = "dec 10 10 100k"
 SINK_CURRENT = 0.25e-6          # res_fixture's sinks
 DRIVE = 1.24                    # the resistor array's top, near VREF
@@ -133,17 +140,23 @@ def dc_sweep(temperatures):
     return f"dc temp {temperatures[0]:g} {temperatures[-1]:g} {step:g}"
 
 
-def at_points(name, nodes, temperatures=SIGMA_TEMPERATURES):
-    """An operating point at each temperature, each written to NAME_T.txt. A dc sweep of
-    temperature takes even steps only, and these points are uneven."""
-    listed = " ".join(f"{temperature:g}" for temperature in temperatures)
-    return "\n".join([f"foreach t {listed}", "option temp=$t", "op",
-                      f"wrdata {name}_{{$t}}.txt {nodes}", "end"])
+def at_points(name, nodes):
+    """Two DC sweeps of temperature from 27 C, where the nodesets hold, out to -40 and to 125 C,
+    written to NAME_down.txt and NAME_up.txt. Operating points solved one by one from the
+    nodesets left an amplifier instance off its branch at 125 C, and so did a sweep in four
+    steps; a sweep in fine steps follows the branch."""
+    return "\n".join([dc_sweep(SWEEP_DOWN), f"wrdata {name}_down.txt {nodes}",
+                      dc_sweep(SWEEP_UP), f"wrdata {name}_up.txt {nodes}"])
 
 
-def point_table(corner, name, temperatures=SIGMA_TEMPERATURES):
-    """The rows of at_points' files in the order of temperatures."""
-    return np.vstack([table(corner, f"{name}_{temperature:g}.txt", 1) for temperature in temperatures])
+def point_table(corner, name):
+    """The rows of at_points' files, from -40 to 125 C, one a temperature of SIGMA_TEMPERATURES."""
+    down = table(corner, f"{name}_down.txt", len(SWEEP_DOWN))[KEPT]
+    up = table(corner, f"{name}_up.txt", len(SWEEP_UP))[KEPT]
+    data = np.vstack([down[::-1], up[1:]])
+    if np.max(np.abs(data[:, 0] - SIGMA_TEMPERATURES)) > 1e-6:
+        raise BenchError(f"{name}: the sweeps' temperatures are not {SIGMA_TEMPERATURES.tolist()}")
+    return data
 
 
 # resistor array

@@ -12,5 +12,9 @@ Xload vref iptat vss next_stage
 * core in place of the arrays: vtap is 9 of R2a's 22 units above va
 Bvb vb vss V = v(vref) - v(drop)
 Btap vtap vss V = v(va) + 9/22*(v(vref) - v(va))
-Gcore vref vss icore vss 1u
+* The core's current scales with vref, as the arrays' does, so the fixture has no second DC
+* solution with vref near ground: a fixed sink there asks more than the start-up's bounded kick
+* gives, and one amplifier instance in 240 settled in that state at 125 C. On the operating
+* branch vref is va + drop less the offset, so the current is v(icore) to within 0.05%.
+Bcore vref vss I = 1u*v(icore)*max(v(vref), 0)/(v(va) + v(drop))
 .ends amplifier_fixture

@@ -54,80 +54,80 @@ A third command, `python3 -m model trim`, predicts what a trim at 27 C and 1.8 V
 
 ## Results
 
-All figures come from `signoff run signoff/rein_centroid.toml` on commit ebcca4e (the commits after it change only documents and signoff/pending), with the PNP array, the resistor array and the input quad extracted from their layouts and the other three blocks as schematics. The model's figures come from the same run. Each is the worst over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -40 C, high R and C) and ff_hot (ff, 2.0 V, 125 C, low R and C) unless a corner is named.
+The tables below are signoff's own, written into this file by doc/results.py from the CI run that they name, so no figure in them is copied by hand. Every figure of the models configurations comes from the PNP array, the resistor array and the input quad extracted from their layouts and the other three blocks as schematics, and the model's rows from the model built on those netlists. tt is 1.8 V and 27 C, ss_cold ss at 1.6 V and -40 C with high R and C, and ff_hot ff at 2.0 V and 125 C with low R and C. The locked rows of the specification and the project's own rows share one table. A row's Status says met or missed, and a stretch row gates nothing.
 
-| Row | Limit | Worst | Where | Source | Status |
-|---|---|---|---|---|---|
-| VREF, typical | 1.215 to 1.265 V | 1.24041 V | tt | extracted core | met |
-| IPTAT, typical | 2.25 to 2.75 uA | 2.447 uA | tt | extracted core | met |
-| Supply current, typical | at most 40 uA | 5.33 uA | tt | extracted core | met |
-| VREF from nominal, each corner | within 2% | -0.43% | ff_hot | extracted core | met |
-| Mean plus three sigma, 30 samples | within 2.5% | 1.21% | ss_cold at 27 C, 1.8 V | extracted core | met |
-| Box temperature coefficient | at most 60 ppm/C | 24.1 ppm/C | ff_hot | extracted core | met |
-| PSRR at 10 kHz | at least 40 dB | 46.4 dB | ss_cold | extracted core | met |
-| Phase margin | at least 50 deg | 73.5 deg | ff_hot | extracted core | met |
-| Start-up after a 10 us ramp, -40 and 125 C | at most 50 us | 39.3 us | ss_cold at -40 C | extracted core | met |
-| Re-enable after 10 us of disable | at most 50 us | 39.0 us | ss_cold | extracted core | met |
-| Model against transistors, -40 to 125 C | at most 3 mV | 0.075 mV | ff_hot | model and extracted core | met |
-| Yield at 1.6 V, -40 to 125 C, two seeds | at least 90% | 99.98% | ff_hot, first seed | model | met |
-| Temperature coefficient (stretch) | at most 30 ppm/C | 24.1 ppm/C | ff_hot | extracted core | met |
-| Noise, 10 Hz to 100 kHz, from .noise (stretch) | at most 200 uVrms | 458 uVrms | ff_hot | estimate from .noise | missed |
+<!-- results: rein_centroid -->
+<!-- end of results: rein_centroid -->
 
-The project adds its own rows, from the same run and with the same netlists:
+signoff/crossing_rows.toml keeps as rows the cases that `make crossings` found and that were mended (see "Crossings" below). Its load-step row at fs_cold is missed and stands in signoff/pending.
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| PSRR at 10 kHz, ss, 1.6 V, 125 C (psrr_hot) | at least 40 dB | 45.1 dB | ss_cold at 125 C |
-| Phase margin with the filter at 3 and at 24 pF (phase_margin_load) | at least 45 deg | 54.2 deg | ff_hot, 24 pF |
-| Main loop's gain under one past -180 degrees (gain_margin) | at least 6 dB | 16.3 dB | ff_hot |
-| Tail loop's gain under one (tail_margin) | at least 6 dB | 25.4 dB | ff_hot |
-| Phase margin of the loop through Cc (miller_margin) | at least 45 deg | 59.7 deg | ss_cold |
-| Largest swing after a 50 nA step into or out of VREF (step_excursion) | at most 3 mV | 1.70 mV | ff_hot |
-| Error 20 us after such a step (step_settling) | at most 0.05% | 0.041% | ss_cold |
-| Peak above final after a 10 us ramp, -40 and 125 C (startup_overshoot) | at most 2% | 0.010% | ss_cold at -40 C |
-| Peak above final after re-enable (enable_overshoot) | at most 2% | 0.014% | tt |
-| Peak above final during a 1 ms supply ramp (ramp_overshoot) | at most 2% | 0.47% | ff_hot |
-| Release from the latched start (latch_recovery) | at most 100 us | 64.7 us | ss_cold |
-| Start-up over 10 mismatch seeds (startup_seeds) | at most 50 us | 42.3 us | ss_cold |
-| Re-enable over 10 mismatch seeds (enable_seeds) | at most 50 us | 41.7 us | ss_cold |
-| VREF, g's drop from VDD and supply current while disabled | 20 mV, 20 mV, 0.1 uA | 0.49 mV, 0.012 mV, 0.037 uA | ss_cold, ss_cold, ff_hot |
-| Amplifier input offset, one sigma (stretch) | at most 0.36 mV | 0.361 mV | tt, missed |
+<!-- results: crossing_rows -->
+<!-- end of results: crossing_rows -->
 
-The planted faults of the same run are each caught: a dead output device by psrr, the start-up sink on the wrong enable by startup, and the input pair drawn at a tenth of its area by the model's yield, which falls to 74 to 85% over the six runs, every one under 90%.
+The planted faults of the same run are each caught: a dead output device by psrr, the start-up sink on the wrong enable by startup, and the input pair drawn at a tenth of its area by the model's yield.
 
-Each drawn block also signs off on its own (`signoff run signoff/CELL.toml`, SIGNOFF PASS in the same CI run): zero DRC errors in Magic and KLayout, an LVS match, and one row read from its extracted netlist. Three points of the drawing fall short of the plan and are stated here. The e1 lead of the PNP array leaves the centre between the e8 units, over their vss collector and base rings but over no e8 emitter. The resistor array's straps share one width and layer but not one length, because the ABBA order fixes which units each string joins. Of its 45 straps, 22 span one unit pitch (1.17 um) and 21 span three. R2a's strap over R1 (ra11) spans five, and vb's, from R1 to the far end of R2b, spans 22. In the input quad, dp and dn run alike except where the two diagonals cross, where dp rises on metal2 and dn passes over it on metal4.
+Each drawn block also signs off on its own (`signoff run signoff/CELL.toml`): zero DRC errors in Magic and KLayout, an LVS match, and one row read from its extracted netlist. Three points of the drawing fall short of the plan and are stated here. The e1 lead of the PNP array leaves the centre between the e8 units, over their vss collector and base rings but over no e8 emitter. The resistor array's straps share one width and layer but not one length, because the ABBA order fixes which units each string joins. Of its 44 straps, 22 span one unit pitch (1.17 um) and 21 span three, and R2a's strap over R1 (ra11) spans five. R2b's bottom (b_top) and R1's top (b_bot) each leave the array on their own stub, because the trim's coarse string goes between them; until then the top level joins them as vb. In the input quad, dp and dn run alike except where the two diagonals cross, where dp rises on metal2 and dn passes over it on metal4.
 
-| Block | Size | Wiring capacitance | Row | Figure, worst corner |
-|---|---|---|---|---|
-| pnp_array | 32.5 x 32.5 um | 15.0 fF | delta Vbe at 8:1 against VT ln 8, within 2% | 1.57% |
-| res_array | 57.2 x 252.2 um | 75.2 fF | R2a/R1 and R2b/R1 against 11, within 0.5% | below 1e-9 % |
-| input_quad | 46.1 x 53.6 um | 86.2 fF | dp against dn capacitance, within 2% | 0.015% |
+<!-- results: pnp_array -->
+<!-- end of results: pnp_array -->
+
+<!-- results: res_array -->
+<!-- end of results: res_array -->
+
+<!-- results: input_quad -->
+<!-- end of results: input_quad -->
+
+| Block | Size | Wiring capacitance |
+|---|---|---|
+| pnp_array | 32.5 x 32.5 um | 15.0 fF |
+| res_array | 57.2 x 252.2 um | 73.1 fF |
+| input_quad | 46.1 x 53.6 um | 86.2 fF |
 
 doc/datasheet.md has the characteristics at each corner, the model's accuracy and yield, and the curves; doc/design_review.rst has the reviews, and doc/failures.md the design failures met on the way.
 
+### The trim's prediction, model
+
+A trim at 27 C can correct what stays constant over temperature, so what it leaves is mostly what changes with temperature: the offset's PTAT residue, the PNP arrays' spread and the curvature. `make trim-prediction` gives the model's box after the trim. On commit 9c3e3cb, from the extracted core's block benches at 1.8 V, 5000 parts on each of two seeds a corner, each part trimmed to the nearest code at 27 C to a target that centres the corner's mean curve about nominal:
+
+| Corner | Box, mean plus three sigma | Highest / lowest | Margin to 0.75% | Parts within 0.75% | Error at 27 C | Codes | Step at 27 / 125 C | Offset sigma |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.544 / 0.554% | +0.38 / -0.55% | 0.20% | 100% | 0.044% | 40 to 94 | 0.800 / 1.04 mV | 0.41 mV |
+| ss_cold | 0.551 / 0.556% | +0.35 / -0.56% | 0.19% | 100% | 0.044% | 37 to 92 | 0.806 / 1.04 mV | 0.42 mV |
+| ff_hot | 0.552 / 0.565% | +0.42 / -0.57% | 0.18% | 100% | 0.045% | 43 to 95 | 0.799 / 1.03 mV | 0.40 mV |
+
+The box leaves at least 0.18% to the trim mode's 0.75%, more than the 0.1% below which the input pair would have grown, so the pair stays at 500 um2 a side. The offset sigma would have to be 1.25 to 1.4 times the measured one to take the box to 0.65%. The box is lopsided, because the target centres the mean curve rather than the parts' box, and a target about 0.1% higher would balance it. The untrimmed box of the same parts is +1.18 to +1.52% and -1.68 to -1.89%. The prediction treats the trim as an ideal shift at the pair's input: the DAC's own errors (its strings' padding, the switches' leakage and the rounding of its R1-leg resistor) come with the DAC.
+
+The spread that the PNP arrays add over temperature is what the model must draw right for that prediction. `make spread` compares it with the transistors. On commit 9c3e3cb, one sigma over 40 tempco samples against the model's 5000 parts on its two seeds, each corner at its own supply (model figures from the extracted core's block benches, transistor figures from the extracted core):
+
+| Corner | Transistor samples | VREF(125 C) - VREF(27 C), transistors | model | VREF(-40 C) - VREF(27 C), transistors | model |
+|---|---|---|---|---|---|
+| ss_cold | 40 | 1.404 mV | 1.371 / 1.338 mV | 0.788 mV | 0.853 / 0.860 mV |
+| ff_hot | 38 (2 withheld) | 1.436 mV | 1.372 / 1.370 mV | 0.789 mV | 0.805 / 0.829 mV |
+
+Before the PNP arrays' draws were taken from their covariance over temperature, the model gave 0.5 to 0.95 mV for the 125 C spread. The withheld samples are those whose sweep left the operating branch (see "Beyond the specified conditions").
+
 ### Crossings, run once outside CI
 
-`make crossings` runs the operating, psrr, loop, tail_loop, miller_loop, startup, enable, ramp, step and latch benches at crossings that the corners don't cover, with the core extracted. The table is from commit 934e4df, before the 5 fF wire load on the cascode gates of f44a6ca and before the tail-bias and start-up changes of ebcca4e, and has not been run again in full since; the next section gives what was run on the new circuit. Every row's limit held at all of them, except the rows that the specification sets at the typical corner alone (nominal and iptat_typical), which were never meant to hold there. The worst figures were:
+`make crossings` runs the operating, line, psrr, loop, tail_loop, miller_loop, startup, enable, ramp, step and latch benches at crossings that the corners don't cover, with the core extracted: the passive corners against the transistor corners, the skew processes when cold, and each extreme process at the other end of the supply range. It was run in full on commit f4195ac, whose circuit is that of this landing. Every row held at every crossing except the load step's settling at fs_cold and the rows that the specification sets at the typical corner alone (nominal and iptat_typical), which were never meant to hold there. The worst figures, over -40 and 125 C where a bench runs at both, were:
 
-| Crossing | PSRR | Phase margin | Gain margin | Tail margin | Start-up | Re-enable | Latch release |
-|---|---|---|---|---|---|---|---|
-| ss, 1.6 V, -40 C, low R and C | 52.3 dB | 57.2 deg | 16.7 dB | 9.5 dB | 24.5 us | 23.3 us | 32.4 us |
-| ff, 2.0 V, 125 C, high R and C | 48.6 dB | 79.1 deg | 18.7 dB | 14.2 dB | 27.0 us | 29.6 us | 58.4 us |
-| sf, 1.6 V, -40 C, high R and C | 48.8 dB | 83.3 deg | 19.1 dB | 14.9 dB | 43.5 us | 48.7 us | 65.6 us |
-| fs, 1.6 V, -40 C, high R and C | 47.5 dB | 73.8 deg | 19.3 dB | 12.4 dB | 34.8 us | 32.5 us | 48.9 us |
-| ss_cold at 2.0 V | 48.3 dB | 81.7 deg | 19.1 dB | 14.3 dB | 28.3 us | 26.2 us | 39.4 us |
-| ff_hot at 1.6 V | 47.1 dB | 56.4 deg | 17.1 dB | 10.2 dB | 19.6 us | 22.6 us | 42.4 us |
+| Crossing | PSRR 10 kHz | PSRR 1 kHz | Line | Phase margin, 6 / 3 and 24 pF | Start-up | Re-enable | Latch release | Step error after 20 us | 1 ms ramp peak |
+|---|---|---|---|---|---|---|---|---|---|
+| ss, 1.6 V, -40 C, low R and C | 48.9 dB | 67.9 dB | 0.0024% | 75.7 / 55.7 deg | 26.4 us | 27.9 us | 59.7 us | 0.031% | 0.16% |
+| ff, 2.0 V, 125 C, high R and C | 45.6 dB | 65.9 dB | 0.0028% | 89.1 / 72.6 deg | 32.8 us | 24.9 us | 41.4 us | 0.038% | 0.38% |
+| sf, 1.6 V, -40 C, high R and C | 44.9 dB | 62.8 dB | 0.0034% | 91.1 / 78.2 deg | 38.2 us | 39.4 us | 94.5 us | 0.038% | 0.53% |
+| fs, 1.6 V, -40 C, high R and C | 45.7 dB | 67.4 dB | 0.0075% | 85.8 / 68.0 deg | 36.4 us | 36.7 us | 66.2 us | 0.0515% (missed) | 0% |
+| ss_cold at 2.0 V | 45.3 dB | 65.6 dB | 0.0013% | 90.0 / 75.9 deg | 33.9 us | 36.8 us | 74.9 us | 0.044% | 1.28% |
+| ff_hot at 1.6 V | 47.2 dB | 73.3 dB | 0.0028% | 72.8 / 53.3 deg | 27.0 us | 24.9 us | 8.8 us | 0.027% | 0.10% |
 
-The PSRR column includes each crossing at 125 C, and the start-up column -40 and 125 C. Re-enable at sf and -40 C, 48.7 us against 50, is the thinnest margin found anywhere. A separate run of the loop bench at ff_hot with 1.6 and 2.0 V at 27, 85 and 125 C (`signoff sim ... loop --corner ff_hot --at vdd=1.6,2.0 --at temp=27,85,125`) gave phase margins of 52.7 to 57.8 degrees, the lowest at 1.6 V and 27 C, and gain margins of 17.1 to 17.6 dB.
+Gain margins are 16.1 dB or more, tail margins 24.4 dB or more and Miller margins 59.2 degrees or more at every crossing. Before this run the kick's switch stack barely conducted at sf and -40 C, where the lvt PMOS threshold is highest, and start-up took 52.1 us, re-enable 53.5 us and the latch release 125.3 us. The mend (an NMOS beside the switch stack, and a path that lets nbias follow the bias diode while g is latched low) and its attempts are in doc/failures.md. Those three cases are now rows of signoff/crossing_rows.toml, which CI runs. The load step at fs_cold, 0.0515% against 0.05%, was not mended in three attempts and stands in signoff/pending. The thinnest margins met are the latch release at sf_cold (94.5 us against 100) and the 1 ms ramp's peak at ss_cold and 2.0 V (1.28% against 2%).
 
 ### Beyond the specified conditions, run once outside CI
 
-The review of the loop and start-up beyond the rows' conditions led to the rows phase_margin_load, step_excursion, step_settling and the three overshoot rows above. These runs, with the core extracted, go further:
+The review of the loop and start-up beyond the rows' conditions led to the rows phase_margin_load, step_excursion, step_settling and the three overshoot rows. These runs, with the core extracted, go further:
 
 - With 60 pF of filter, ten times the specified load, the loop bench gives a phase margin of 42.6 degrees at tt, 55.8 at ss_cold and 34.6 at ff_hot (commit 5a0db9a, whose loop is that of ebcca4e but for the start-up switches). On ebcca4e a 50 nA load step at ff_hot with 60 pF swings VREF by 1.0 mV and is within 0.031% of final 20 us later, with no ringing (`signoff sim signoff/rein_centroid.toml step --corner ff_hot --at filter_pf=60`); at tt with 60 pF the swing is 1.3 mV and the error after 20 us 0.054%.
-- The startup, enable, ramp and loop benches at the crossings of `make crossings` (commit d95f1da, the circuit of ebcca4e) peak at most 0.72% above final (the 1 ms ramp at ff with high R and C) and keep a phase margin of at least 53.5 degrees with 24 pF (ff_hot at 1.6 V).
-- The tempco bench over 40 mismatch samples at ss_cold (`signoff sim signoff/rein_centroid.toml tempco --corner ss_cold --samples 40`, on ebcca4e): 37 samples give clean curves, with second differences of at most 0.048 mV and coefficients of 19.0 to 32.5 ppm/C. In samples 16, 27 and 35 one point of the DC sweep (at 80 or 100 C) lands near 0.8 V, at the start-up's trip, and the sweep returns to the operating branch at the next point; the bench gives no figure for them. None of the ten mismatch seeds of the startup_seeds and enable_seeds rows has shown that state in a transient.
-- `make force` records what a DC load does; the datasheet has the figures and the reason why VREF must see only a MOS gate and a capacitor.
+- The tempco bench over 40 mismatch samples at ss_cold (`signoff sim signoff/rein_centroid.toml tempco --corner ss_cold --samples 40`, on ebcca4e): 37 samples give clean curves, with second differences of at most 0.048 mV and coefficients of 19.0 to 32.5 ppm/C. In samples 16, 27 and 35 one point of the DC sweep (at 80 or 100 C) lands near 0.8 V, at the start-up's trip, and the sweep returns to the operating branch at the next point; the bench gives no figure for them. On commit 9c3e3cb (the circuit of this landing) the startup and ramp benches were run at ss_cold, 80 and 100 C, over 40 mismatch samples (`signoff sim signoff/rein_centroid.toml startup ramp --corner ss_cold --at temp=80,100 --samples 40`): every sample starts, settling within 1% after 28.0 to 31.7 us and peaking at most 0.0001% above final after the 10 us ramp, and at most 0.32% above final during the 1 ms ramp. On the same circuit `make spread` found the ss_cold sweep clean in all 40 samples, and two of 40 ff_hot samples (16 and 19) with one point at 105 or 125 C near 0.91 V, at the start-up's trip; the startup bench over the same 40 samples at ff_hot, 105 and 125 C (`signoff sim signoff/rein_centroid.toml startup --corner ff_hot --at temp=105,125 --samples 40`) starts every one in 13.2 to 14.9 us, so the trip state is one that the DC sweep's continuation reaches and a power-up does not.
+- `make force` records what a DC load does, and `make zout` what an external RC filter on VREF does; the datasheet has the figures, the reason why VREF must see only a MOS gate and a capacitor, and the series resistance that a larger filter needs.
 
 ### Simulator tolerances
 
@@ -136,19 +136,29 @@ Every simulation uses reltol 1e-5, abstol 1e-14 and vntol 1e-8, set once in sign
 ## Using the project
 
 ```
-make test       # the pytest tests: netlists, the model, the loop and tempco measures on known curves, and the fault patches
-make layout     # the drawn core, build/layout/CELL.gds from layout/CELL.tcl
+make test       # installs requirements.txt, then the pytest tests: netlists, the model, the measures on known curves, the fault patches
 make run        # the typical benches at tt: operating point, tempco, psrr, loop, noise
+make layout     # the drawn core, build/layout/CELL.gds from layout/CELL.tcl
 make signoff    # signoff run signoff/rein_centroid.toml: every bench, corner and mismatch sample
 make plots      # the datasheet's curves from fresh runs
 make faults     # the planted-bug patches of tests/faults, rewritten against today's files
 ```
 
-The project needs these tools, which the machine provides: ngspice, Magic, netgen and KLayout, the SkyWater sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command, which runs DRC, LVS and extraction of the drawn blocks, every bench at every corner, and the planted faults. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+On a fresh machine `make run` and `make test` are enough: `make test`, `make signoff` and `make plots` install requirements.txt into the Python that runs them (`PYTHON`, python3 by default), once for each change of the file. The project needs these tools, which the machine provides: ngspice, Magic, netgen and KLayout, the SkyWater sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command, which runs DRC, LVS and extraction of the drawn blocks, every bench at every corner, and the planted faults. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
-`.ci/run` installs what it needs (make and patch from Debian, pytest, numpy, scipy and matplotlib from PyPI), stops if one of the tools above or the PDK is missing, builds the netlists and the layouts, runs `make test`, runs `signoff run` on every configuration in signoff/, and prints signoff/pending. The time of the whole CI run in a fresh clone is measured on the final commit of each change and given in its closing note.
+`.ci/run` installs what it needs (make and patch from Debian, pytest, numpy, scipy and matplotlib from PyPI), stops if one of the tools above or the PDK is missing, builds the netlists and the layouts, runs `make test`, runs `signoff run` on every configuration in signoff/, and prints signoff/pending. The time of the whole CI run in a fresh clone is measured on the final commit of each change and given in its closing note. `make results RUNS=DIR COMMIT=HASH` writes the README's results tables from the build/signoff folder of such a run.
 
-`make plots` runs the startup, psrr, loop, noise and model benches at the three corners and the yield bench on its two seeds, into build/plots/, and redraws the datasheet's curves with doc/plots.py. `make layout-plots` redraws the PNGs of the drawn blocks. `make convergence` and `make crossings` are the two runs described above. `make force` forces 1 uA into VREF for 50 us, and then ties VREF through 10 or 50 kOhm to a source at nominal VREF, at the three corners into build/force/, and prints VREF and IPTAT for each run.
+These runs are made outside CI and recorded here or in the datasheet:
+
+| Target | What it runs |
+|---|---|
+| `make plots` | the startup, psrr, loop, noise and model benches at the three corners and the yield bench on its two seeds, into build/plots/, and the datasheet's curves from them (doc/plots.py); `make layout-plots` redraws the drawn blocks' pictures |
+| `make convergence` | the operating and tempco benches at the three corners with the configured tolerances and ten times tighter |
+| `make crossings` | every short bench at the crossings of the specification's ranges |
+| `make force` | 1 uA forced into VREF for 50 us, then 10 or 50 kOhm from VREF to a source at nominal VREF, at the three corners |
+| `make zout` | the output impedance, the loop with 3 nF behind 10 Ohm to 300 kOhm, and start-up into five RC filters, at the three corners, and doc/zout.png |
+| `make spread` | the model's spread of VREF over temperature against 40 tempco samples at ss_cold and ff_hot |
+| `make trim-prediction` | the model's box after a trim at 27 C and 1.8 V, two seeds at each corner |
 
 ## Layout of the project
 
@@ -157,22 +167,25 @@ The project needs these tools, which the machine provides: ngspice, Magic, netge
 | cells/ | one leaf block a file, and the top level rein_centroid.sp. res_array.sp is generated by gen_res_array.py; the others are hand-written |
 | layout/ | one Magic Tcl script a drawn block, and png.py for their pictures; the scripts read the kit's device generators |
 | benches/ | ngspice testbenches; nominal.sp holds the recorded nominal VREF and load.sp the next-stage load; model/ holds the fixtures of the model's block benches |
-| model/ | the behavioural model: bandgap.py (the equations, noise and Monte Carlo), parameters.py (the parameter file), blocks.py (the block benches), and \_\_main\_\_.py (the model and yield commands) |
-| signoff/ | the models configuration, one analog configuration a drawn block, the unchanged copy of the locked limits, pending, common/ (the tolerances and the drawn blocks' corners, which the configurations include), crossings/, used only by `make crossings`, and force/, used only by `make force` |
-| tests/ | pytest tests of the netlists, the model, the loop and tempco measures and the planted-bug patches; tests/cases/ holds their inputs and tests/faults/ the patches and regen.py, which rewrites them |
-| doc/ | datasheet, design review, design failures, curves and layout pictures |
+| model/ | the behavioural model: bandgap.py (the equations, noise and Monte Carlo), trim.py (the one-temperature trim), parameters.py (the parameter file), blocks.py (the block benches), spread.py (the spread table) and \_\_main\_\_.py (the model, yield and trim commands) |
+| signoff/ | the models configuration, the crossing rows' configuration, one analog configuration a drawn block, the unchanged copy of the locked limits, pending, and common/ (the cells, the tolerances, the drawn blocks' corners and the skew corners, which the configurations include). crossings/, force/, zout/ and records/ hold configurations used only by `make crossings`, `make force`, `make zout` and `make trim-prediction` |
+| tests/ | pytest tests of the netlists, the model, the measures and the planted-bug patches; tests/cases/ holds their inputs and tests/faults/ the patches and regen.py, which rewrites them |
+| doc/ | datasheet, design review, design failures, curves and layout pictures, plots.py for the curves and results.py for the README's results tables |
 
 GDS, .mag and extraction output are built into build/ and never committed.
 
 ## Changes to the plan
 
-A few block ports differ from the plan, each for a reason found on the way:
+A few block ports and devices differ from the plan, each for a reason found on the way:
 
 - res_array has a sixth port, vtap, a tap on R2a 9 units above va. It biases the amplifier's cascode gates, because a cascode bias derived from g closed a fast positive loop through Cc. Inside the amplifier the gates sit behind a 2 MOhm, 0.47 pF low-pass from vtap, because vtap follows VREF.
-- The first stage is biased by the PTAT mirror as the specification describes, but through a low-pass: ptat_mirror has the ports g kick nbias iptat, and the amplifier's load has no degeneration, because a degenerated load left a latched state with VREF at the rail. It took three attempts, recorded in doc/failures.md.
-- The amplifier also takes kickb and en, and the start-up circuit gives out kick2 and kickb, so the first stage is off while the start-up kicks and its load is off while disabled.
+- res_array's vb is split into two ports, b_top (R2b's bottom) and b_bot (R1's top), so the ports are vref va b_top b_bot vc vtap vss. The trim's coarse string will sit between them; until it does, the top level joins them as the net vb.
+- The first stage is biased by the PTAT mirror as the specification describes, but through a 4 MOhm, 10 pF low-pass, and the six units that copy g for it share a 166 kOhm source resistor, because with plain mirrors the positive loop through the tail had a DC gain near one. The amplifier's load has no degeneration, because a degenerated load left a latched state with VREF at the rail. These took several attempts, recorded in doc/failures.md.
+- The start-up circuit gives out kick2 and kickb besides driving g. The amplifier takes kick2 (its port kick) and en, and ptat_mirror's ports are g kick kickb nbias iptat vdd vss. While the start-up kicks, the first stage keeps running: a switch (XMKP, in its own well on its source so that its drop does not follow VDD) cuts the load's output side off g, one tail unit holds the load's diode, kick2 shorts the tail's low-pass and kickb adds two plain M_out units to the tail's bias copy. While EN is low the load's diode and g are held at VDD.
+- The kick's PMOS switch onto the replica has an NMOS beside it, and the tail bias has a path (XMPL) that lets nbias follow the bias diode while g is latched low, both for the skew corners when cold.
 - The top level also holds rein_centroid_open, the same circuit with each of the amplifier's three loops on a pair of ports (M_out's drain, the Miller capacitor's top plate and the tail gates), so a bench can break one of them. The feed-forward capacitors across R2a and R2b sit in the top level.
+- The benches read VREF 480 us after the supply ramp or the enable edge, not after 100 us, because the tail's low-pass makes VREF approach its final value slowly.
 
 ## Open items
 
-signoff/pending lists what is not met: the noise stretch row (407 to 491 uVrms against 200) and the project's offset stretch row (0.366 mV against 0.36), both printed as missed and gating nothing. At ff_hot VREF overshoots its final value by up to 6.2% after the kick lets go; the datasheet gives the overshoot at each corner. Re-enable at sf and -40 C, a crossing outside CI, takes 48.7 us against the 50 us limit.
+signoff/pending lists what is not met, each with its best figure and reason: the noise stretch row and the project's offset stretch row (both printed as missed and gating nothing), the load step's settling at fs, 1.6 V, -40 C (0.0515% against 0.05%), and the trim DAC, its test procedure and register, which the specification leaves to later work.

@@ -17,7 +17,7 @@ Every figure in the tables comes from `signoff run signoff/rein_centroid.toml` o
 | vdd | supply | 1.6 to 2.0 V |
 | vss | ground | substrate and PNP collectors |
 | en | input | VDD-level CMOS; high enables, low turns every branch off and discharges VREF |
-| vref | output | about 1.24 V, into a MOS gate and a 6 pF cap_mim_m3_1 filter (3 to 24 pF allowed); no DC load |
+| vref | output | about 1.24 V, into a MOS gate and a 6 pF cap_mim_m3_1 filter (3 to 24 pF allowed); no DC load; a larger external filter needs 20 kOhm or more in series |
 | iptat | output | 2.5 uA at 27 C, PTAT, sourced from VDD into the next stage's NMOS diode |
 
 ## How it works

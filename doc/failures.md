@@ -205,3 +205,17 @@ In a fresh clone with a fresh Python environment `make test` stopped with "No mo
 ### Loop margins with a large external filter
 
 With 3 nF on VREF the loop bench's reading of the phase margin gave 265 to 443 degrees, or 95 degrees after wrapping, while the circuit relaxed with 65 mV swings. The open loop then has poles in the right half-plane, which show as a phase climbing through +180 degrees. The zout decks read each margin as the distance from the critical point and decide stability with a closed-loop kick of 50 nA. Their first kick windows, 100 to 300 us against 800 to 1000 us, fell between the swings of a 540 us relaxation and called it decaying; 400 us windows in a 1.5 ms run do not.
+
+### Start-up, re-enable and latch release at the skewed cold crossing
+
+`make crossings`, run again on the landed circuit, found four rows missed at crossings that the corners don't cover: start-up 52.1 us and re-enable 53.5 us at sf, 1.6 V, -40 C with high R and C, the latch release 125.3 us there, and the load step's error after 20 us 0.0513% at fs, 1.6 V, -40 C. The start-up and re-enable misses were there before the settled readings too (50.6 and 51.5 us, judged against the old final value). At sf the kit's lvt PMOS threshold sits 0.149 V high and the NMOS is slightly fast, so sf is the slow PMOS corner, not the slow NMOS one. The kick's switch stack (XMKS and XMKT, lvt PMOS with their bodies on VDD) then passed only nanoamperes with g near 0.76 V, g never reached the replica's level, and M_out kicked with no more than its final current. VREF stalled near 0.6 V until the first stage pulled g down, and then left vb 35 mV above va through CFB. A 1.45 times larger sink changed nothing there and let VREF peak 21% high at ff_hot and -40 C. In the latch bench nbias starts at 0.9 V and decays through the 4 MOhm low-pass, and while it decays the tail node pushes 3 to 4 nA through the pair's gate capacitance into va and vb, so VREF sits about 11 mV low for tens of microseconds. The load step at fs_cold sees the same decay: the start-up leaves nbias 65 to 85 mV high. Three attempts:
+
+1. An NMOS beside the switch stack (XMKU, gate on kick, which falls before kickb rises, so it opens first at release), a PMOS that ties nbias to nbd while g sits a threshold below nbias (XMPL, which never conducts in operation, where g is at least 0.19 V above nbias), and one plain kick unit in the tail-bias copy instead of two. All four crossing rows were met (38.2 or less, 37.9 and 94.5 us, and 0.0489%), but the tail came out of the kick starved at ff, -40 C with high R and C, and VREF peaked 14.8% high there.
+2. As 1 with two plain kick units (kept). Start-up 38.2 us, re-enable 39.4 us and latch release 94.5 us at sf_cold, and every row holds at the three corners and the other crossings. The load step at fs_cold stays at 0.0515%, and stands in signoff/pending.
+3. As 2, with hysteresis on the sense inverter (a 2.2/16 NMOS path switched on by kickb), to stop the release and second kick at fs_cold that top up nbias. The step error rose to 0.0530% and start-ups took 1 to 3 us longer, so it was taken out.
+
+A quarter-size XCF, tried only to confirm the cause, brought the latch release to 52 us but took the step error to 0.077% and start-up to 45 us. The fix costs about 1 dB of supply rejection at 10 kHz (XMPL's gate-to-well capacitance), and the stronger kick raises the 1 ms ramp's overshoot at ss and 2.0 V to 1.28%, under the 2% row. The mended cases are kept as rows in signoff/crossing_rows.toml, which CI runs.
+
+### Amplifier fixture with a second solution at 125 C
+
+After the crossing mend, one yield run at tt failed: in one amplifier of 240, the fixture's VREF sat at -0.06 V at 125 C, and the model stopped. The fixture stood in for the core with a fixed current sink on VREF. With VREF near ground that sink asks more than the start-up's bounded kick gives, so the fixture had a second DC solution there, which the real core (whose current falls with VREF) does not have; DC sweeps in 1 C steps hopped between the two from point to point above 125 C. Solving each temperature from the nodesets, and sweeping in 24.5 C and in 6.125 C steps, all found it. The fixture's core current now scales with VREF (to within 0.05% of the set current on the operating branch), and the mismatch decks sweep from 27 C outward in steps of 4.2 and 6.1 C. The six yield runs then pass.
