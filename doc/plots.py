@@ -86,6 +86,8 @@ def startup():
             time, vref = columns(RUNS / "startup" / f"{corner}_temp_{temp}" / "vref_startup.txt")
             axes.plot(time * 1e6, vref, color=COLOURS[corner], linestyle="-" if temp == "125" else ":",
                       label=f"{corner}, {temp} C", linewidth=1)
+    # the bench runs to 500 us so that its final value has settled; the start-up is over by 60 us
+    axes.set_xlim(0, 80)
     axes.set_xlabel("time (us)")
     axes.set_ylabel("VREF (V)")
     finish(figure, axes, "Start-up from a 10 us supply ramp, extracted core", "startup.png", 7)
