@@ -2,7 +2,7 @@
 
 rein-centroid is a Kuijk bandgap reference for a SKY130 power-management chip. It gives a VREF of about 1.24 V to the chip's LDO and buck error amplifiers and its brown-out comparator, and a 2.5 uA PTAT bias current. It runs from 1.6 to 2.0 V over -40 to 125 C and has no trim, so its untrimmed accuracy comes from layout and area: the 8:1 PNP pair sits in a common-centroid 5x5 array, the 22:22:2 resistor string in a mirror-symmetric ABBA row, and the amplifier's input pair in a cross-coupled quad of 500 um2 a side.
 
-These three blocks, which set the accuracy, are drawn in Magic and every bench simulates them from their extracted layouts. The amplifier, the PTAT mirror and the start-up circuit are still schematics with estimated wire loads. A Python behavioural model, built from block benches on the same netlists, follows the transistors' VREF(T) to 0.08 mV and gives the yield over thousands of drawn parts.
+These three blocks, which set the accuracy, are drawn in Magic and every bench simulates them from their extracted layouts. The amplifier, the PTAT mirror and the start-up circuit are still schematics with estimated wire loads. A Python behavioural model, built from block benches on the same netlists, follows the transistors' VREF(T) to 0.021 mV and gives the yield over thousands of drawn parts.
 
 ```
         VDD ──┬──────────────┬───────────────────┬──────────────┐
@@ -33,7 +33,7 @@ These three blocks, which set the accuracy, are drawn in Magic and every bench s
 
 The amplifier forces va and vb, the tops of the two PNP branches, to the same voltage, so R1 carries VT ln 8 / R1 and VREF is Vbe1 + 11 VT ln 8. Its second stage is M_out, a PMOS from VDD whose only load is the core. Copies of M_out's unit give IPTAT and, through an NMOS diode and a 4 MOhm, 10 pF low-pass, the first stage's tail, so the tail is PTAT and the pair's gm and the loop's crossover hold over temperature. A tail copied from g pulls g further the same way, and with plain mirrors that loop's DC gain came out near one, so the six units that copy g for the tail share a 166 kOhm source resistor. That takes the DC gain to 0.54 to 0.79, and the low-pass keeps the rest of the loop out of the main loop's band with up to four times the specified filter. The cascode gates take their bias from vtap, a tap on R2a, through a 2 MOhm, 0.47 pF low-pass, because vtap carries 0.43 of any swing on VREF back into the output in phase.
 
-At power-up a sense inverter watches VREF. Below about 0.9 V it raises kick2 and lowers kickb: a long NMOS stack then pulls current from a replica of M_out that a switch ties to g, so M_out starts with a bounded current and VREF rises from below. The first stage runs through the kick, but a switch cuts its load's output side (XMP1) off g, so it can't fight the kick, and one tail unit holds the load's diode near its operating point. When the kick lets go the stage is balanced and takes over without pulling g down, and VREF comes up without overshoot. While kick2 is high it also shorts the tail's low-pass, and kickb adds two plain M_out units to the tail's bias copy, so the tail comes up with the core. While EN is low, g and the load's diode node are held at VDD and VREF is discharged.
+At power-up a sense inverter watches VREF. Below about 0.9 V it raises kick2 and lowers kickb: a long NMOS stack then pulls current from a replica of M_out that a switch ties to g, so M_out starts with a bounded current and VREF rises from below. The first stage runs through the kick, but a switch cuts its load's output side (XMP1) off g, so it can't fight the kick, and one tail unit holds the load's diode near its operating point. When the kick lets go the stage is balanced and takes over without pulling g down, and VREF comes up without overshoot. The switch onto the replica is a stack of two long lvt PMOS with an NMOS beside it, because at sf and -40 C, where the lvt PMOS threshold is highest, the PMOS stack alone barely conducted. A PMOS that conducts only while g sits a threshold below nbias lets nbias follow the bias diode out of a latched start, and the switch that cuts XMP1 off g sits in its own well, so that its drop does not follow the supply. While kick2 is high it also shorts the tail's low-pass, and kickb adds two plain M_out units to the tail's bias copy, so the tail comes up with the core. While EN is low, g and the load's diode node are held at VDD and VREF is discharged.
 
 ## The behavioural model
 
@@ -54,27 +54,89 @@ A third command, `python3 -m model trim`, predicts what a trim at 27 C and 1.8 V
 
 ## Results
 
-The tables below are signoff's own, written into this file by doc/results.py from the CI run that they name, so no figure in them is copied by hand. Every figure of the models configurations comes from the PNP array, the resistor array and the input quad extracted from their layouts and the other three blocks as schematics, and the model's rows from the model built on those netlists. tt is 1.8 V and 27 C, ss_cold ss at 1.6 V and -40 C with high R and C, and ff_hot ff at 2.0 V and 125 C with low R and C. The locked rows of the specification and the project's own rows share one table. A row's Status says met or missed, and a stretch row gates nothing.
+The tables below are signoff's own, written into this file by doc/results.py from the CI run that they name, so no figure in them is copied by hand. Every figure of the models configurations comes from the PNP array, the resistor array and the input quad extracted from their layouts and the other three blocks as schematics, and the model's rows from the model built on those netlists. tt is 1.8 V and 27 C, ss_cold ss at 1.6 V and -40 C with high R and C, and ff_hot ff at 2.0 V and 125 C with low R and C. The locked rows of the specification and the project's own rows share one table. A row's Status says met or missed, and a stretch row gates nothing. signoff writes "on the schematic" for the models configurations because three of the six leaves are still schematics; the PNP array, the resistor array and the input quad are simulated from their extractions in every one of these runs.
 
 <!-- results: rein_centroid -->
+Written by doc/results.py from `signoff run signoff/rein_centroid.toml` on commit 1e76ad2: SIGNOFF PASS.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| VREF at 27 C and 1.8 V, typical | at least 1.215, at most 1.265 | 1.2418 | V | tt | 1.2418 | 1.2418 | met on the schematic |
+| deviation from the recorded nominal VREF at 27 C and 1.8 V, typical | at least -0.1, at most 0.1 | 8.053e-05 | % | tt | 8.053e-05 | 8.053e-05 | met on the schematic |
+| PTAT output current at 27 C, typical | at least 2.25, at most 2.75 | 2.4532 | uA | tt | 2.4532 | 2.4532 | met on the schematic |
+| supply current including the PTAT output, typical | at most 40 | 5.1287 | uA | tt | 5.1287 | 5.1287 | met on the schematic |
+| deviation from nominal VREF at each corner's supply and temperature, no mismatch | at least -2, at most 2 | -0.48704 | % | ff_hot | -0.48704 | 8.053e-05 | met on the schematic |
+| mean deviation from nominal plus three mismatch sigmas, 27 C and 1.8 V | at least -2.5, at most 2.5 | 1.2858 | % | ss_cold temp=27 vdd=1.8, 3sigma of 30 samples | -1.242 | 1.2858 | met on the schematic |
+| box temperature coefficient, -40 to 125 C | at most 60 | 24.012 | ppm/C | ff_hot | 23.276 | 24.012 | met on the schematic |
+| box temperature coefficient, -40 to 125 C (stretch) | at most 30 | 24.012 | ppm/C | ff_hot | 23.276 | 24.012 | met on the schematic (stretch) |
+| supply rejection at 10 kHz | at least 40 | 45.36 | dB | ss_cold | 45.36 | 48.165 | met on the schematic |
+| loop phase margin with the 6 pF load, Middlebrook injection at the amplifier output | at least 50 | 73.264 | deg | ff_hot | 73.264 | 89.643 | met on the schematic |
+| time from the end of a 10 us supply ramp until VREF stays within 1% of final | at most 50 | 36.656 | us | ss_cold temp=-40 | 14.163 | 36.656 | met on the schematic |
+| time from the enable edge, after a short disable with the supply up, until VREF stays within 1% of final | at most 50 | 38.004 | us | ss_cold | 17.858 | 38.004 | met on the schematic |
+| output noise, 10 Hz to 100 kHz, estimated from .noise (stretch) | at most 200 | 458.28 | uVrms | ff_hot | 393.66 | 458.28 | missed on the schematic (stretch) |
+| largest difference between model and transistor VREF from -40 to 125 C | at most 3 | 0.02089 | mV | ss_cold | 0.003094 | 0.02089 | met on the schematic |
+| model samples within 2% of nominal from -40 to 125 C at 1.6 V | at least 90 | 99.92 | % | ff_hot vdd=1.6 sample 2 | 99.92 | 100 | met on the schematic |
+| amplifier input offset (va - vb in closed loop), one sigma over mismatch, 27 C and 1.8 V | at most 0.36 | 0.36491 | mV | tt, sigma of 30 samples | 0.36491 | 0.36491 | missed on the schematic (stretch) |
+| VREF read by the operating bench 490 us after the supply ramp, against the DC operating point at the same supply and temperature | at least -0.01, at most 0.01 | 0.00012783 | % | tt | -6.814e-05 | 0.00012783 | met on the schematic |
+| start-up settling after a 10 us supply ramp, over mismatch, at ss and -40 C | at most 50 | 39.681 | us | ss_cold sample 1 | 30.435 | 39.681 | met on the schematic |
+| settling after a 10 us disable, over mismatch, at ss and -40 C | at most 50 | 40.901 | us | ss_cold sample 1 | 31.925 | 40.901 | met on the schematic |
+| VREF just before EN rises, after 10 us of disable | at most 0.02 | 0.00048397 | V | ss_cold | 0.000221 | 0.00048397 | met on the schematic |
+| VDD minus g just before EN rises, after 10 us of disable | at most 0.02 | 2e-05 | V | ss_cold | 7e-06 | 2e-05 | met on the schematic |
+| supply current while disabled, below the smallest branch that can stay on | at most 0.1 | 0.037295 | uA | ff_hot | 0.00039328 | 0.037295 | met on the schematic |
+| supply rejection at 10 kHz at ss, 1.6 V and 125 C, where the loop is slowest | at least 40 | 44.017 | dB | ss_cold temp=125 | 44.017 | 44.017 | met on the schematic |
+| supply rejection at 1 kHz | at least 60 | 65.731 | dB | ss_cold | 65.731 | 68.968 | met on the schematic |
+| change of settled VREF from 1.6 to 2.0 V, relative to VREF at 1.6 V, at -40, 27 and 125 C | at most 0.01 | 0.0027721 | % | ff_hot temp=125 | 0.00017726 | 0.0027721 | met on the schematic |
+| how far the tail bias loop's gain stays under one at every frequency, main loop closed | at least 6 | 24.355 | dB | ff_hot | 24.355 | 28.475 | met on the schematic |
+| loop phase margin with the filter at 3 pF and at 24 pF in place of the specified 6 pF | at least 45 | 54.017 | deg | ff_hot filter_pf=24 | 54.017 | 92.068 | met on the schematic |
+| how far the main loop's gain stays under one wherever its phase is past -180 degrees | at least 6 | 16.347 | dB | ff_hot | 16.347 | 18.276 | met on the schematic |
+| phase margin of the local loop through the Miller capacitor, main loop closed | at least 45 | 60.457 | deg | ss_cold | 60.457 | 68.712 | met on the schematic |
+| peak of VREF above its final value after a 10 us supply ramp | at most 2 | 0 | % | tt temp=-40 | 0 | 0 | met on the schematic |
+| peak of VREF above its final value after the enable edge, supply up | at most 2 | 0 | % | tt | 0 | 0 | met on the schematic |
+| peak of VREF above its final value during and after a 1 ms supply ramp | at most 2 | 0.68347 | % | ss_cold | 0.024884 | 0.68347 | met on the schematic |
+| time to settle within 1% of nominal from g, the load's diode and the tail at ground | at most 100 | 67.411 | us | ss_cold | 9.7973 | 67.411 | met on the schematic |
+| largest swing of VREF from its settled value after a 50 nA load step into or out of VREF, 10 ns edges | at most 3 | 1.7201 | mV | ff_hot | 1.6265 | 1.7201 | met on the schematic |
+| largest error of VREF from its settled value 20 us after a 50 nA load step into or out of VREF | at most 0.05 | 0.040244 | % | tt | 0.026526 | 0.040244 | met on the schematic |
 <!-- end of results: rein_centroid -->
 
 signoff/crossing_rows.toml keeps as rows the cases that `make crossings` found and that were mended (see "Crossings" below). Its load-step row at fs_cold is missed and stands in signoff/pending.
 
 <!-- results: crossing_rows -->
+Written by doc/results.py from `signoff run signoff/crossing_rows.toml` on commit 1e76ad2: SIGNOFF OPEN.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| time from the end of a 10 us supply ramp until VREF stays within 1% of final, sf, 1.6 V, -40 C | at most 50 | 38.16 | us | sf_cold | 38.16 | 38.16 | met on the schematic |
+| time from the enable edge after a short disable until VREF stays within 1% of final, sf, 1.6 V, -40 C | at most 50 | 39.395 | us | sf_cold | 39.395 | 39.395 | met on the schematic |
+| time to settle within 1% of nominal from g, the load's diode and the tail at ground, sf, 1.6 V, -40 C | at most 100 | 94.538 | us | sf_cold | 94.538 | 94.538 | met on the schematic |
+| largest error of VREF from its settled value 20 us after a 50 nA load step into or out of VREF, fs, 1.6 V, -40 C | at most 0.05 | 0.051486 | % | fs_cold | 0.051486 | 0.051486 | missed on the schematic |
 <!-- end of results: crossing_rows -->
 
-The planted faults of the same run are each caught: a dead output device by psrr, the start-up sink on the wrong enable by startup, and the input pair drawn at a tenth of its area by the model's yield.
+The planted faults of the same run are each caught: a dead output device by psrr, the start-up sink on the wrong enable by startup, and the input pair drawn at a tenth of its area by the model's yield, which falls to 77.9 to 85.1% over the six runs, every one under 90%.
 
 Each drawn block also signs off on its own (`signoff run signoff/CELL.toml`): zero DRC errors in Magic and KLayout, an LVS match, and one row read from its extracted netlist. Three points of the drawing fall short of the plan and are stated here. The e1 lead of the PNP array leaves the centre between the e8 units, over their vss collector and base rings but over no e8 emitter. The resistor array's straps share one width and layer but not one length, because the ABBA order fixes which units each string joins. Of its 44 straps, 22 span one unit pitch (1.17 um) and 21 span three, and R2a's strap over R1 (ra11) spans five. R2b's bottom (b_top) and R1's top (b_bot) each leave the array on their own stub, because the trim's coarse string goes between them; until then the top level joins them as vb. In the input quad, dp and dn run alike except where the two diagonals cross, where dp rises on metal2 and dn passes over it on metal4.
 
 <!-- results: pnp_array -->
+Written by doc/results.py from `signoff run signoff/pnp_array.toml` on commit 1e76ad2: SIGNOFF PASS.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| delta Vbe of the 1x and 8x emitters at equal PTAT currents, against VT ln 8 | at least -2, at most 2 | 1.572 | % | ss_cold | 1.2647 | 1.572 | met |
 <!-- end of results: pnp_array -->
 
 <!-- results: res_array -->
+Written by doc/results.py from `signoff run signoff/res_array.toml` on commit 1e76ad2: SIGNOFF PASS.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| larger deviation of R2a/R1 and R2b/R1 from 11, at 0.25 uA per string | at most 0.5 | 5.8695e-10 | % | ff_hot | 2.1362e-10 | 5.8695e-10 | met |
 <!-- end of results: res_array -->
 
 <!-- results: input_quad -->
+Written by doc/results.py from `signoff run signoff/input_quad.toml` on commit 1e76ad2: SIGNOFF PASS.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| difference between the dp and dn capacitances at 1 MHz, in the amplifier's bias, over their mean | at most 2 | 0.014453 | % | ff_hot | 0.0091062 | 0.014453 | met |
 <!-- end of results: input_quad -->
 
 | Block | Size | Wiring capacitance |

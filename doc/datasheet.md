@@ -1,14 +1,14 @@
 # rein-centroid datasheet
 
-rein-centroid is a 1.24 V bandgap reference with a 2.5 uA PTAT current output, for SKY130 power-management blocks: the error amplifiers of an LDO and a buck converter, and a brown-out comparator. It runs from 1.6 to 2.0 V over -40 to 125 C, draws about 5 uA, and needs no trim. At least 99.8% of parts stay within 2% of the nominal VREF over the whole temperature range at 1.6 V, by the behavioural model.
+rein-centroid is a 1.24 V bandgap reference with a 2.5 uA PTAT current output, for SKY130 power-management blocks: the error amplifiers of an LDO and a buck converter, and a brown-out comparator. It runs from 1.6 to 2.0 V over -40 to 125 C, draws about 5 uA, and needs no trim. At least 99.9% of parts stay within 2% of the nominal VREF over the whole temperature range at 1.6 V, by the behavioural model.
 
 Figures come from three sources, and each table and curve says which:
 
 - **Extracted core.** The PNP array, the resistor array and the amplifier's input quad are drawn in Magic and simulated from their extracted layouts; the amplifier, the PTAT mirror and the start-up circuit are schematics with estimated wire loads. This is how every transistor-level figure here was made.
-- **Model.** The Python behavioural model of VREF(T), built from block benches at the same corner, gives the yield and the one-sigma spread over many parts.
+- **Model.** The Python behavioural model of VREF(T), built from block benches at the same corner, gives the yield, the one-sigma spread over many parts and the box left after a trim.
 - **Estimate from .noise.** ngspice's small-signal noise analysis, on the same netlists.
 
-Every figure in the tables comes from `signoff run signoff/rein_centroid.toml` on commit ebcca4e, and every curve from `make plots` on the same commit, unless a table names another run. The commits after ebcca4e change only documents.
+Every figure in the tables comes from `signoff run signoff/rein_centroid.toml` on commit 1e76ad2, and every curve from `make plots` on the same commit, unless a table names another run.
 
 ## Pins
 
@@ -32,87 +32,98 @@ At power-up a sense inverter watches VREF. Below about 0.9 V it ties g to a repl
 
 ## Characteristics
 
-Extracted core. tt is 1.8 V and 27 C, ss_cold is ss at 1.6 V and -40 C with high R and C, ff_hot is ff at 2.0 V and 125 C with low R and C. The mismatch rows use 30 fixed seeds at 27 C and 1.8 V.
+Extracted core. tt is 1.8 V and 27 C, ss_cold is ss at 1.6 V and -40 C with high R and C, ff_hot is ff at 2.0 V and 125 C with low R and C. The mismatch rows use 30 fixed seeds at 27 C and 1.8 V. Each bench reads VREF 480 us after the supply ramp or the enable edge, where it has settled to within 0.0003% of its DC value.
 
 | Parameter | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
-| VREF at the corner's supply and temperature | 1.2404 | 1.2374 | 1.2351 | V |
+| VREF at the corner's supply and temperature | 1.2418 | 1.2388 | 1.2357 | V |
 | VREF at 27 C, from the temperature sweep | 1.2418 | 1.2434 | 1.2403 | V |
-| IPTAT | 2.447 | 1.767 | 3.511 | uA |
-| Supply current | 5.33 | 3.87 | 7.88 | uA |
-| Box temperature coefficient, -40 to 125 C | 23.6 | 22.5 | 24.1 | ppm/C |
-| PSRR at 10 kHz | 48.8 | 46.4 | 50.2 | dB |
+| IPTAT | 2.453 | 1.774 | 3.514 | uA |
+| Supply current | 5.13 | 3.59 | 7.79 | uA |
+| Box temperature coefficient, -40 to 125 C | 23.6 | 23.3 | 24.0 | ppm/C |
+| Change of VREF from 1.6 to 2.0 V, 27 C | 0.0005 | 0.0002 | 0.0006 | % |
+| PSRR at 1 kHz | 67.9 | 65.7 | 69.0 | dB |
+| PSRR at 10 kHz | 47.1 | 45.4 | 48.2 | dB |
 | Loop crossover, 6 pF load | 80 | 58 | 100 | kHz |
-| Loop phase margin, 3 / 6 / 24 pF load | 87.0 / 83.5 / 64.6 | 92.3 / 90.0 / 75.8 | 77.6 / 73.5 / 54.2 | deg |
-| Loop gain margin, 6 pF load | 17.6 | 18.4 | 16.3 | dB |
-| Largest swing after a 50 nA load step | 1.65 | 1.62 | 1.70 | mV |
-| Error 20 us after a 50 nA load step | 0.040 | 0.041 | 0.026 | % |
-| Start-up after a 10 us ramp, at -40 / 125 C | 30.2 / 19.3 | 39.3 / 28.3 | 25.9 / 12.8 | us |
-| Peak above final after a 10 us ramp, at -40 / 125 C | 0.009 / 0.008 | 0.010 / 0.008 | 0.005 / 0.005 | % |
-| Re-enable after 10 us of disable | 28.0 | 39.0 | 15.7 | us |
-| Peak above final after re-enable | 0.014 | 0.012 | 0.007 | % |
-| Peak above final during a 1 ms supply ramp | 0.35 | 0.07 | 0.47 | % |
+| Loop phase margin, 3 / 6 / 24 pF load | 86.8 / 83.3 / 64.3 | 92.1 / 89.6 / 75.3 | 77.4 / 73.3 / 54.0 | deg |
+| Loop gain margin, 6 pF load | 17.7 | 18.3 | 16.3 | dB |
+| Largest swing after a 50 nA load step | 1.67 | 1.63 | 1.72 | mV |
+| Error 20 us after a 50 nA load step | 0.040 | 0.040 | 0.027 | % |
+| Start-up after a 10 us ramp, at -40 / 125 C | 31.6 / 20.3 | 36.7 / 29.2 | 27.7 / 14.2 | us |
+| Peak above final after a 10 us ramp, at -40 / 125 C | 0 / 0 | 0 / 0 | 0 / 0 | % |
+| Re-enable after 10 us of disable | 31.8 | 38.0 | 17.9 | us |
+| Peak above final after re-enable | 0 | 0 | 0 | % |
+| Peak above final during a 1 ms supply ramp | 0.02 | 0.68 | 0.21 | % |
+| Release from a latched start | 56.4 | 67.4 | 9.8 | us |
 | Output noise, 10 Hz to 100 kHz, estimate from .noise | 421 | 394 | 458 | uVrms |
-| VREF over mismatch, mean plus and minus three sigma, 27 C, 1.8 V | -1.14 to 1.12 | -1.10 to 1.21 | -1.19 to 1.03 | % of nominal |
+| VREF over mismatch, mean plus and minus three sigma, 27 C, 1.8 V | -1.16 to 1.13 | -1.06 to 1.29 | -1.24 to 0.98 | % of nominal |
 
 | Parameter | Value | Condition |
 |---|---|---|
-| Nominal VREF | 1.240411 V | tt, 27 C, 1.8 V |
-| Amplifier input offset, one sigma | 0.361 mV | tt, 30 seeds |
-| PSRR at 10 kHz when hot | 45.1 dB | ss, 1.6 V, 125 C |
-| Start-up over 10 mismatch seeds | 32.6 to 42.3 us | ss_cold |
-| Re-enable over 10 mismatch seeds | 33.1 to 41.7 us | ss_cold |
+| Nominal VREF | 1.241777 V | tt, 27 C, 1.8 V, settled |
+| Amplifier input offset, one sigma | 0.365 mV | tt, 30 seeds |
+| PSRR at 10 kHz when hot | 44.0 dB | ss, 1.6 V, 125 C |
+| Change of VREF from 1.6 to 2.0 V, -40 to 125 C | 0.0028% worst | ff_hot at 125 C |
+| Start-up over 10 mismatch seeds | 30.4 to 39.7 us | ss_cold |
+| Re-enable over 10 mismatch seeds | 31.9 to 40.9 us | ss_cold |
 | Supply current disabled | 37 nA worst | ff_hot |
 
-The noise is more than twice the 200 uVrms goal. The 1x PNP's flicker noise and R1's thermal noise dominate at this current density, and they reach the output multiplied by 11 to 13.
+A peak of 0% means that VREF never rose above its settled value. The noise is more than twice the 200 uVrms goal. The 1x PNP's flicker noise and R1's thermal noise dominate at this current density, and they reach the output multiplied by 11 to 13.
 
 ### Accuracy and yield, model
 
-The model gives VREF(T) for each of 5000 drawn parts from the sigmas of its block benches: 64 PNP arrays, 64 resistor arrays and 80 amplifiers with their input quads, each instance with its own mismatch draw. The yield counts the parts that stay within 2% of nominal at every temperature from -40 to 125 C, at the corner's process and 1.6 V. Each corner runs on two seeds.
+The model gives VREF(T) for each of 5000 drawn parts from the spreads of its block benches: 64 PNP arrays, 64 resistor arrays and 240 amplifiers with their input quads, each instance with its own mismatch draw, at nine temperatures from -40 to 125 C. The PNP arrays' draws at -40 and 125 C are nearly uncorrelated, so each part's Vbe errors follow the covariance over temperature that the arrays give. The yield counts the parts that stay within 2% of nominal at every temperature from -40 to 125 C, at the corner's process and 1.6 V. Each corner runs on two seeds.
 
 | Figure, model | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Yield, within 2% from -40 to 125 C at 1.6 V | 100% | 100% | 99.98 to 100% |
-| Lower bound of the yield, 95% confidence | 99.93% | 99.93% | 99.89% |
-| VREF one sigma at 27 C | 4.2 to 4.5 mV | 4.3 to 4.7 mV | 4.1 to 4.4 mV |
-| Amplifier offset one sigma, from 80 amplifiers | 0.31 to 0.34 mV | 0.32 to 0.35 mV | 0.30 to 0.33 mV |
+| Yield, within 2% from -40 to 125 C at 1.6 V | 99.96 to 100% | 99.98 to 100% | 99.92 to 100% |
+| Lower bound of the yield, 95% confidence | 99.86% | 99.89% | 99.80% |
+| VREF one sigma at 27 C | 5.49 mV | 5.61 to 5.63 mV | 5.35 to 5.37 mV |
+| Spread of VREF(125 C) - VREF(27 C), one sigma | 1.35 to 1.39 mV | 1.33 to 1.39 mV | 1.37 to 1.39 mV |
+| Amplifier offset one sigma, from 240 amplifiers | 0.408 to 0.414 mV | 0.420 to 0.426 mV | 0.396 to 0.402 mV |
+| 95% interval of that sigma | 0.375 to 0.455 mV | 0.386 to 0.467 mV | 0.363 to 0.442 mV |
 | Resistor unit one sigma, from 64 arrays | 0.157 to 0.159% | 0.157 to 0.159% | 0.157 to 0.159% |
-| Largest difference from the transistors' VREF(T) | 0.063 mV | 0.043 mV | 0.075 mV |
+| Largest difference from the transistors' VREF(T) | 0.0036 mV | 0.021 mV | 0.0031 mV |
 
-The range in each cell spans the two seeds. The one-sigma spread of VREF at 27 C, 4.1 to 4.7 mV, sits under the specification's budget of about 6 mV, and most of it is the amplifier's offset times 13. The model's VREF(T) agrees with the transistors' to within 0.08 mV at every corner, against the 3 mV allowed.
+The range in each cell spans the two seeds. The one-sigma spread of VREF at 27 C, 5.4 to 5.6 mV, sits under the specification's budget of about 6 mV, and most of it is the amplifier's offset times 13. The model's VREF(T) agrees with the transistors' to within 0.021 mV at every corner, against the 3 mV allowed. The amplifier's offset sigma from 240 amplifiers is 0.40 to 0.43 mV, above the 30-sample figure of the table above (0.365 mV at tt); both sit within the other's confidence interval.
+
+### After a trim at 27 C, model
+
+The trim mode that comes later moves the amplifier's input by a code of 7 bits. The model predicts what a trim at 27 C and 1.8 V to the nearest code leaves (`make trim-prediction` on commit 9c3e3cb, the circuit of this datasheet but for the model fixture's core current, 5000 parts on two seeds a corner): mean plus three sigma of the box from -40 to 125 C is 0.544 to 0.565% of nominal, every part stays within 0.75%, and the error at 27 C is 0.045% or less. The README gives the table. The prediction treats the trim as an ideal shift at the input; the DAC's own errors come with the DAC.
 
 ### Load on VREF
 
-VREF must drive only a MOS gate and a capacitor of 3 to 24 pF. M_out is the core's only source and its current is the PTAT current, so VREF can't sink current and any DC load moves IPTAT and the first stage's tail with it. A load that sinks current from VREF adds to M_out's current and to IPTAT. A load that feeds VREF turns M_out off, and with it IPTAT, the tail and the amplifier. The start-up senses VREF only, so it does not kick while the load holds VREF near its value. The forced-current and resistive-load runs of `make force` (commit 78693a1, the same circuit as ebcca4e, extracted core) show both:
+VREF must drive only a MOS gate and a capacitor of 3 to 24 pF. M_out is the core's only source and its current is the PTAT current, so VREF can't sink current and any DC load moves IPTAT and the first stage's tail with it. A load that sinks current from VREF adds to M_out's current and to IPTAT. A load that feeds VREF turns M_out off, and with it IPTAT, the tail and the amplifier. The start-up senses VREF only, so it does not kick while the load holds VREF near its value. The forced-current and resistive-load runs of `make force` (commit 1e76ad2, extracted core) show both:
 
 | Run | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | 1 uA forced into VREF for 50 us: VREF while forced | 1.93 V | 2.10 V | 1.63 V |
 | the same: IPTAT while forced | 0.00 uA | 0.00 uA | 0.04 uA |
-| the same: time from the removal until VREF stays within 1% | 38.8 us | 36.0 us | 36.9 us |
-| 10 kOhm to a source at nominal VREF: VREF | 1.2417 V | 1.2370 V | 1.2357 to 1.2387 V |
-| the same: IPTAT | 3.10 uA | 0.00 uA | 1.10 to 2.67 uA |
-| 50 kOhm to a source at nominal VREF: VREF | 1.2418 V | 1.2390 V | 1.2359 V |
-| the same: IPTAT | 2.59 uA | 1.63 uA | 3.06 uA |
+| the same: time from the removal until VREF stays within 1% | 39.0 us | 36.2 us | 37.1 us |
+| 10 kOhm to a source at nominal VREF: VREF | 1.2418 V | 1.2383 V | 1.2364 to 1.2394 V |
+| the same: IPTAT | 2.45 uA | 0.00 uA | 0.80 to 2.35 uA |
+| the same: current into VREF | 0.00 uA | 0.34 uA | 0.42 uA |
+| 50 kOhm to a source at nominal VREF: VREF | 1.2418 V | 1.2389 V | 1.2359 V |
+| the same: IPTAT | 2.45 uA | 1.48 uA | 2.93 uA |
 
-Ranges are the lowest and highest over the last 2 ms of a 3 ms hold; at ff_hot with 10 kOhm the part cycles between on and off. With 1 uA forced in, VREF at ss_cold sits above the 1.6 V supply, held by the junctions of the devices on VREF.
+Ranges are the lowest and highest over the last 2 ms of a 3 ms hold; at ff_hot with 10 kOhm the part cycles between on and off. At tt the source sits within a microvolt of VREF, because the nominal is the settled VREF at tt, so the resistor carries nothing there. With 1 uA forced in, VREF at ss_cold sits above the 1.6 V supply, held by the junctions of the devices on VREF.
 
 ### External filter on VREF
 
-The closed-loop output impedance has a negative real part over a band around the tail bias's 4 kHz low-pass, so VREF is not a passive output there. Within the stated load (a MOS gate and 3 to 24 pF) the loop holds every margin above. An external RC filter, which a user may add against the noise, needs a series resistor. These figures come from `make zout` on the circuit of commit a93ecbe (extracted core), with the next stage of the benches in place:
+The closed-loop output impedance has a negative real part over a band around the tail bias's 4 kHz low-pass, so VREF is not a passive output there. Within the stated load (a MOS gate and 3 to 24 pF) the loop holds every margin above. An external RC filter, which a user may add against the noise, needs a series resistor. These figures come from `make zout` on commit 9c3e3cb, the circuit of this datasheet (extracted core), with the next stage of the benches in place:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Most negative real part of Zout | -9.05 kOhm at 10.2 kHz | -6.79 kOhm at 7.8 kHz | -6.43 kOhm at 12.3 kHz |
-| Band where the real part is negative | 1.0 to 34.8 kHz | 1.1 to 24.4 kHz | 1.9 to 38.2 kHz |
+| Most negative real part of Zout | -9.03 kOhm at 10.0 kHz | -6.77 kOhm at 7.8 kHz | -6.41 kOhm at 12.0 kHz |
+| Band where the real part is negative | 1.0 to 34.2 kHz | 1.1 to 24.1 kHz | 1.9 to 37.3 kHz |
 | Smallest resistor in series with 3 nF for a stable loop with 45 deg and 6 dB | 20 kOhm | 15 kOhm | 15 kOhm |
-| 3 nF behind 1 kOhm: VREF 600 us after a 10 us ramp, and settling | 0.27 V, oscillates | 0.21 V, oscillates | 0.18 V, stays at 0.91 V |
-| 3 nF behind 10 kOhm | 0.28 V, 1057 us | 0.22 V, 1260 us | 0.19 V, 1716 us |
-| 3 nF behind 100 kOhm | 0.80 V, 674 us | 0.32 V, 947 us | 0.28 V, 1547 us |
-| 1 nF behind 10 kOhm | 1.241 V, 368 us | 1.237 V, 467 us | 1.238 V, 582 us |
-| 100 pF behind 10 kOhm | 1.242 V, 88 us | 1.239 V, 96 us | 1.236 V, 71 us |
+| 3 nF behind 1 kOhm: VREF 600 us after a 10 us ramp, and settling | 0.27 V, oscillates | 0.22 V, oscillates | 0.18 V, stays at 0.91 V |
+| 3 nF behind 10 kOhm | 0.28 V, 1232 us | 0.23 V, 1754 us | 0.19 V, 1728 us |
+| 3 nF behind 100 kOhm | 0.50 V, 726 us | 0.32 V, 1215 us | 0.28 V, 1547 us |
+| 1 nF behind 10 kOhm | 1.241 V, 423 us | 1.166 V, 603 us | 1.232 V, 585 us |
+| 100 pF behind 10 kOhm | 1.242 V, 90 us | 1.239 V, 100 us | 1.236 V, 71 us |
 
-Settling is the time from the end of the ramp until VREF stays within 1% of its final value. Stability is decided by a 50 nA kick into VREF from the operating point, because with 3 nF the open loop has poles in the right half-plane and the loop bench's phase reading wraps past 180 degrees. The margins are read as distances from the critical point. With 3 nF directly on VREF, or behind 1 or 3 kOhm, VREF oscillates at every corner. At tt with 3 nF behind 10 kOhm the kick grows, while the start-up into the same filter settles, so that filter sits on the stability boundary. We state 20 kOhm as the smallest series resistance. The start-up current is bounded, so a nanofarad filter adds about a millisecond to power-up.
+Settling is the time from the end of the ramp until VREF stays within 1% of its final value. Stability is decided by a 50 nA kick into VREF from the operating point, because with 3 nF the open loop has poles in the right half-plane and the loop bench's phase reading wraps past 180 degrees. The margins are read as distances from the critical point. With 3 nF directly on VREF, or behind 1 or 3 kOhm, VREF oscillates at every corner; at ff_hot behind 1 kOhm it does not start, and stays at the start-up's trip. At tt with 3 nF behind 10 kOhm the kick grows, while the start-up into the same filter settles, so that filter sits on the stability boundary. We state 20 kOhm as the smallest series resistance. The start-up current is bounded, so a nanofarad filter adds about a millisecond to power-up.
 
 ![Output impedance](zout.png)
 
@@ -122,7 +133,7 @@ Real part of the output impedance at VREF against frequency at the three corners
 
 ![VREF over temperature](vref_temp.png)
 
-VREF over temperature at the three corners, with the extracted core (solid, the tempco bench run inside the model bench) and the model (dashed), from the model bench of `make plots`. The two curves lie within 0.08 mV of each other.
+VREF over temperature at the three corners, with the extracted core (solid, the tempco bench run inside the model bench) and the model (dashed), from the model bench of `make plots`. The two curves lie within 0.021 mV of each other.
 
 ![Model yield](yield.png)
 
@@ -130,7 +141,7 @@ The model's 5000 parts at 1.6 V on the corner and seed with the lowest yield (ff
 
 ![Start-up](startup.png)
 
-VREF after a 10 us supply ramp at each corner, at -40 and 125 C, extracted core, from the startup bench of `make plots`. VREF comes up from below and settles without overshoot. Where the kick lets go before the input pair is fully biased (ff_hot and ss_cold at -40 C), VREF pauses or dips for a few microseconds below the kick's trip on the way up.
+VREF after a 10 us supply ramp at each corner, at -40 and 125 C, extracted core, from the startup bench of `make plots`. VREF comes up from below and never rises above its settled value. The kick lifts VREF to its trip, 0.6 to 1.0 V, and lets go before the input pair is fully biased, so VREF pauses or dips for a few microseconds before the amplifier takes it the rest of the way. The bench runs to 500 us; the plot shows the first 80 us.
 
 ![PSRR](psrr.png)
 
@@ -138,11 +149,11 @@ Supply rejection at VREF against frequency at the three corners, extracted core,
 
 ![Loop gain](loop.png)
 
-Loop gain and phase by Middlebrook injection at the amplifier output with the filter at 3 pF (dotted), the specified 6 pF (solid) and 24 pF (dashed), extracted core, from the loop bench of `make plots`. The crossover is 58 to 100 kHz and moves little with the load, and the phase stays above -126 degrees everywhere below it. The gain stays at least 13 dB under one wherever the phase is past -180 degrees.
+Loop gain and phase by Middlebrook injection at the amplifier output with the filter at 3 pF (dotted), the specified 6 pF (solid) and 24 pF (dashed), extracted core, from the loop bench of `make plots`. The crossover is 58 to 100 kHz and moves little with the load, and the phase stays above -126 degrees everywhere below it. The gain stays at least 14 dB under one wherever the phase is past -180 degrees.
 
 ![Output noise](noise.png)
 
-Output noise density at VREF, an estimate from .noise with the extracted core (solid) beside the model's estimate from its block benches' densities (dashed), from the noise and model benches of `make plots`. The model leaves out the loop's roll-off, so it reads high above 10 kHz; its 10 Hz to 100 kHz totals are 491, 479 and 516 uVrms.
+Output noise density at VREF, an estimate from .noise with the extracted core (solid) beside the model's estimate from its block benches' densities (dashed), from the noise and model benches of `make plots`. The model leaves out the loop's roll-off, so it reads high above 10 kHz; its 10 Hz to 100 kHz totals are 492, 481 and 511 uVrms at tt, ss_cold and ff_hot.
 
 ## The drawn core
 
@@ -154,7 +165,7 @@ pnp_array, 32.5 x 32.5 um: a 5x5 grid of pnp_05v5_W3p40L3p40, the 1x unit at the
 
 ![Resistor array](res_array.png)
 
-res_array, 57.2 x 252.2 um: 48 res_high_po units of 0.69 x 240 um in one row, dummy, ABBA halves mirror-symmetric about the two R1 units, dummy.
+res_array, 57.2 x 252.2 um: 48 res_high_po units of 0.69 x 240 um in one row, dummy, ABBA halves mirror-symmetric about the two R1 units, dummy. R2b's bottom (b_top) and R1's top (b_bot) leave the row on their own stubs, for the trim's coarse string.
 
 ![Input quad](input_quad.png)
 
