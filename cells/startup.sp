@@ -40,7 +40,7 @@ XMKT ks kickb k vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 
 * so with g near 0.76 V it passed only nanoamps and M_out kicked with no more than its final
 * current. The NMOS closes the switch there. Its gate is kick, which falls before kickb rises,
 * so it opens first at release.
-XMKU g kick k vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ gate at 0 V when off, so no leakage into g
+XMKU g kick k vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ off in operation, with kick near 0 V
 
 * disable: g to vdd, vref discharged
 XMPU g en vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=1 ad=0.16 as=0.16 pd=1.68 ps=1.68  $ holds g against leakage only
