@@ -55,8 +55,8 @@ def model_bench(corner):
     say("agreement_mv", 1e3 * difference, 4)
     say("agreement_temp_c", core.temp_c[index], 4)
     # 27 C lies between the 25 and 30 C points of both sweeps
-    say("model_vref_27", float(bandgap.solve(core.with_temperature(27)).vref[bandgap.index_of(
-        core.with_temperature(27).temp_c, 27)]), 7)
+    at_27 = core.with_temperature(27)
+    say("model_vref_27", float(bandgap.solve(at_27).vref[bandgap.index_of(at_27.temp_c, 27)]), 7)
     say("transistor_vref_27", float(bandgap.on_grid(temp, transistors, 27)[0]), 7)
     say("model_vn_uvrms", 1e6 * bandgap.integrated_noise(noise.frequency, density), 4)
 

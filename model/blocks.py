@@ -21,12 +21,12 @@ RES_FIXTURE = [BENCHES / "model" / "res_fixture.sp"]
 AMPLIFIER_FIXTURE = [BENCHES / "model" / "amplifier_fixture.sp", BENCHES / "load.sp"]
 TRIM_FIXTURE = [BENCHES / "model" / "trim_unit_fixture.sp"]
 TEMPERATURES = np.arange(-40.0, 126.0, 5.0)
-# 27 C is here for the trim. The PNP draws lose most of their correlation over 50 C or so,
-# so the points are closer than that.
-# The mismatch decks sweep temperature from 27 C outward, down to -40 C and up to 125 C, in even
-# steps that hold both ends (4.1875 and 6.125 C are exact in binary, so no end point is lost),
-# and keep every fourth point. With steps of 24.5 C one amplifier instance in 240 jumped off
-# its branch at 125 C; the finer steps cost no time that shows beside the deck's set-up.
+# The mismatch decks sweep temperature from 27 C, where the trim is made, down to -40 C and up
+# to 125 C in even steps that hold both ends (4.1875 and 6.125 C are exact in binary, so no end
+# point is lost), and keep every fourth point. The PNP draws lose most of their correlation over
+# 50 C or so, so the kept points are closer than that. With steps of 24.5 C one amplifier
+# instance in 240 jumped off its branch at 125 C; the finer steps cost no time that shows
+# beside the deck's set-up.
 SWEEP_DOWN = np.linspace(27.0, -40.0, 17)
 SWEEP_UP = np.linspace(27.0, 125.0, 17)
 KEPT = slice(None, None, 4)
