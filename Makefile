@@ -20,10 +20,13 @@ $(DEPS): requirements.txt
 	@touch $@
 
 # generated netlists
-netlists: cells/res_array.sp
+netlists: cells/res_array.sp cells/trim_dac.sp
 
 cells/res_array.sp: cells/gen_res_array.py
 	$(PYTHON) cells/gen_res_array.py $@
+
+cells/trim_dac.sp benches/nodeset_dac.sp benches/nodeset_dac_open.sp &: cells/gen_trim_dac.py
+	$(PYTHON) cells/gen_trim_dac.py cells/trim_dac.sp
 
 # drawn core: each script draws its cell and writes build/layout/CELL.gds.
 # Magic exits 0 after a script error, so the GDS is removed first and its absence fails.

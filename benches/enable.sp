@@ -10,7 +10,8 @@ Rsupply supply vdd 10
 Venable enable 0 pwl(0 0 10u {vdd} 100u {vdd} 100.1u 0 110u 0 110.1u {vdd})
 Ren enable en 10k
 
-Xdut vdd 0 en vref iptat rein_centroid
+Xdut vdd 0 en vref iptat t0 t1 t2 t3 t4 t5 t6 rein_centroid
+.include code.sp
 Xload vref iptat 0 next_stage
 
 .control

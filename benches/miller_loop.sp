@@ -11,7 +11,8 @@ Ren vdd en 1k
 * The probe sits between M_out's drain, which stays on the VREF net, and the top plate of
 * the Miller capacitor (node vcc), so the main loop stays closed while the local loop
 * through Cc, the cascode, g and M_out is read.
-Xdut vdd 0 en vref vref vcc nb nb iptat rein_centroid_open
+Xdut vdd 0 en vref vref vcc nb nb iptat t0 t1 t2 t3 t4 t5 t6 rein_centroid_open
+.include code.sp
 Vinj vcc vref dc 0 ac 1
 Iinj 0 vcc dc 0 ac 0
 Xload vref iptat 0 next_stage

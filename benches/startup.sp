@@ -9,11 +9,12 @@ Vsupply supply 0 pwl(0 0 10u {vdd})
 Rsupply supply vdd 10
 Ren vdd en 10k
 
-Xdut vdd 0 en vref iptat rein_centroid
+Xdut vdd 0 en vref iptat t0 t1 t2 t3 t4 t5 t6 rein_centroid
+.include code.sp
 Xload vref iptat 0 next_stage
 
 .control
-save v(vref) v(vdd) v(xdut.xopen.kick) v(xdut.xopen.va) v(xdut.xopen.vb)
+save v(vref) v(vdd) v(xdut.xopen.kick) v(xdut.xopen.sa) v(xdut.xopen.sb)
 * VREF is within 0.01% of its DC value only 200 to 270 us after the ramp, because the tail
 * bias comes through a 4 kHz low-pass, so the final value is read 480 us after it
 tran 50n 500u
@@ -43,7 +44,7 @@ if release gt 499u
   let release = 499u
 end
 let release_us = release*1e6
-let error = v(xdut.xopen.va) - v(xdut.xopen.vb)
+let error = v(xdut.xopen.sa) - v(xdut.xopen.sb)
 meas tran release_vref find v(vref) at=$&release
 meas tran release_error find error at=$&release
 let release_error_mv = release_error*1e3

@@ -10,7 +10,8 @@ Ren vdd en 1k
 
 * The tail gates draw no current and the 10 pF filter drives them, so a voltage injection
 * between the filter output (nbias) and the gates (nbamp) reads the loop alone.
-Xdut vdd 0 en vref vref vref nbias nbamp iptat rein_centroid_open
+Xdut vdd 0 en vref vref vref nbias nbamp iptat t0 t1 t2 t3 t4 t5 t6 rein_centroid_open
+.include code.sp
 Vinj nbamp nbias dc 0 ac 1
 Xload vref iptat 0 next_stage
 

@@ -8,7 +8,8 @@ Vsupply supply 0 {vdd}
 Rsupply supply vdd 10
 Ren vdd en 1k
 
-Xdut vdd 0 en vref iptat rein_centroid
+Xdut vdd 0 en vref iptat t0 t1 t2 t3 t4 t5 t6 rein_centroid
+.include code.sp
 Xload vref iptat 0 next_stage
 
 * 1 A of ac current into VREF, so v(vref) reads Zout in ohms

@@ -10,7 +10,8 @@ Ren vdd en 1k
 
 * The probe sits between the amplifier's own output (M_out drain and Cc, node vamp) and
 * the rest of the VREF net (core, 6 pF, next stage), so the Miller loop stays on one side.
-Xdut vdd 0 en vref vamp vamp nb nb iptat rein_centroid_open
+Xdut vdd 0 en vref vamp vamp nb nb iptat t0 t1 t2 t3 t4 t5 t6 rein_centroid_open
+.include code.sp
 Vinj vref vamp dc 0 ac 1
 Iinj 0 vref dc 0 ac 0
 Xload vref iptat 0 next_stage
