@@ -219,3 +219,11 @@ A quarter-size XCF, tried only to confirm the cause, brought the latch release t
 ### Amplifier fixture with a second solution at 125 C
 
 After the crossing mend, one yield run at tt failed: in one amplifier of 240, the fixture's VREF sat at -0.06 V at 125 C, and the model stopped. The fixture stood in for the core with a fixed current sink on VREF. With VREF near ground that sink asks more than the start-up's bounded kick gives, so the fixture had a second DC solution there, which the real core (whose current falls with VREF) does not have; DC sweeps in 1 C steps hopped between the two from point to point above 125 C. Solving each temperature from the nodesets, and sweeping in 24.5 C and in 6.125 C steps, all found it. The fixture's core current now scales with VREF (to within 0.05% of the set current on the operating branch), and the mismatch decks sweep from 27 C outward in steps of 4.2 and 6.1 C. The six yield runs then pass.
+
+### Operating points with the trim DAC's trees
+
+With the DAC wired in at code 64, the tempco bench's VREF(T) sweep at tt gave no tc: its first point at -40 C failed Newton, gmin and source stepping, and the transient fallback left VREF at 0.95 V, the start-up trip. Later points hopped between 1.18 V and 1.28 V, and three points that fell back to source stepping returned VREF near 8.6 V. Single operating points at 27, 60 and 125 C converged. Two causes, both in the simulator's start: the trees' inner nets started at 0 V with no guess, and the default 100 and 50 Newton iterations were too few for the larger circuit from the previous sweep point (the core without the DAC already needed gmin stepping at 23 of 34 points). The DAC's generator now writes guesses for every inner net of the DAC (benches/nodeset_dac.sp, included by benches/nodeset.sp), and [spice] sets itl1 and itl2 to 500. The sweep then converges at every point directly or after dynamic gmin stepping, and tc at tt reads 22.7 ppm/C.
+
+### Switch size against noise and leakage
+
+The first switches were W = 1.5 um (W/L 10). The noise bench gave 412.1 uVrms at ss_cold against 393.7 before the DAC (+4.7%, within the 5% that the trees may add, but with little room), and the junctions moved VREF at ff_hot by +3.3 to +3.5 mV at codes 0, 64 and 127 against a copy without junctions, about three and a half steps. At W = 2 um (W/L 13) the output noise is 408.0 / 430.5 / 472.2 uVrms at ss_cold / tt / ff_hot, +3.7 / +2.3 / +3.0% against 393.7 / 421.0 / 458.3 uVrms before the DAC (W = 3 um gave 405.8 at ss_cold, so the trees' share scales as 1/W and the strings' alone is about 1%). The leakage is balanced by one dummy of 62 switch-sized devices in parallel on va, sized from the injection sensitivities at ff_hot (-1.46 mV/nA on the A side, +3.4 to +3.8 mV/nA on the B side): VREF then moves by -68, +111 and +127 uV at codes 0, 64 and 127, 0.08 to 0.11 of a step.
