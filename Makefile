@@ -122,7 +122,7 @@ clean:
 
 # datasheet curves, from fresh runs at the three corners: the benches without mismatch, then
 # the model's yield on its two seeds
-PLOT_BENCHES := startup psrr loop noise model
+PLOT_BENCHES := startup psrr loop noise trim_codes model
 JOBS ?= 4
 
 plots: netlists layout $(DEPS)

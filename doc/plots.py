@@ -140,6 +140,21 @@ def noise():
     finish(figure, axes, "Output noise density, estimate from .noise, extracted core", "noise.png", 7, 2)
 
 
+def trim_codes():
+    """VREF against the trim code at 27 C and 1.8 V, at the three corners."""
+    figure, axes = plt.subplots(figsize=(5, 3.2))
+    for corner in CORNERS:
+        runs = sorted((RUNS / "trim_codes").glob(f"{corner}_temp_27*_vdd_1.8*"))
+        if len(runs) != 1:
+            sys.exit(f"plots: expected one trim_codes run of {corner} at 27 C and 1.8 V, found {len(runs)}")
+        code, vref = columns(runs[0] / "trim_codes.txt")
+        axes.plot(np.round(code), vref, color=COLOURS[corner], label=corner)
+    axes.axvline(64, color="black", linewidth=0.6)
+    axes.set_xlabel("trim code")
+    axes.set_ylabel("VREF (V)")
+    finish(figure, axes, "VREF against trim code, 27 C and 1.8 V, extracted core", "trim_codes.png", 9)
+
+
 def zout():
     """Re(Zout) at the three corners from `make zout`, with the next stage in place."""
     figure, axes = plt.subplots(figsize=(5, 3.2))
@@ -159,4 +174,5 @@ if __name__ == "__main__":
     psrr()
     loop()
     noise()
+    trim_codes()
     yield_histogram()
