@@ -167,17 +167,20 @@ spread: netlists layout
 	$(PYTHON) -m model.spread build/model/spread/spec/tempco build/model/spread_ss/spec/yield \
 		build/model/spread_ff/spec/yield
 
-# The model's box after a trim at 27 C and 1.8 V, on its two seeds at each corner, run once outside
-# CI. A signoff sample is at least two runs, so each corner prints both seeds.
-TRIM_FIGURES := trim_box_pct trim_high_pct trim_low_pct trim_margin_pct trim_within_pct trim_error_27_pct \
-	trim_code_low trim_code_high trim_target_offset_pct trim_step_27_mv sigma_offset_mv spread_125_mv
+# The model's box after a trim at 27 C and 1.8 V by the test procedure, on its two seeds at each
+# corner, run once outside CI (the row trim_model_share runs the same bench in CI and judges only
+# the share). A signoff sample is at least two runs, so each corner prints both seeds.
+TRIM_FIGURES := trim_box_pct trim_worst_box_pct trim_high_pct trim_low_pct trim_margin_pct trim_within_pct \
+	trim_error_27_pct trim_code_low trim_code_high trim_moved_pct trim_target_offset_pct trim_fine_step_27_mv \
+	trim_coarse_step_27_mv trim_wrap_step_27_mv sigma_offset_mv spread_125_mv
 
 trim-prediction: netlists layout
 	@mkdir -p build/model
 	signoff sim signoff/records/model_trim.toml trim --corner $(CORNERS) --at vdd=1.8 --samples 2 -j 2 \
 		--out build/model/trim >build/model/trim.log
-	@{ echo corner seed box_pct high_pct low_pct margin_pct within_0.75_pct error_27C_pct code_low code_high \
-		target_offset_pct step_27C_mV sigma_offset_mV spread_125_mV; \
+	@{ echo corner seed box_pct worst_box_pct high_pct low_pct margin_pct within_0.75_pct error_27C_pct code_low \
+		code_high moved_pct target_offset_pct fine_step_27C_mV coarse_step_27C_mV wrap_step_27C_mV sigma_offset_mV \
+		spread_125_mV; \
 	for corner in tt ss_cold ff_hot; do for seed in 1 2; do \
 		$(call figures,$$corner $$seed,$(TRIM_FIGURES)) \
 			build/model/trim/spec/trim/$${corner}_vdd_1.8_sample_$$seed/command.log || exit 1; \

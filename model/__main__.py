@@ -2,7 +2,8 @@
 
     python3 -m model model    the model against the transistors' VREF(T): agreement_mv
     python3 -m model yield    the model's Monte Carlo at the corner: yield_pct
-    python3 -m model trim     the box left after a trim at 27 C, from the same Monte Carlo
+    python3 -m model trim     the trim at 27 C by the tester's procedure on the same Monte
+                              Carlo's parts, and the share and box it leaves: trim_within_pct
 """
 
 import re
@@ -33,7 +34,7 @@ def say(name, value, digits=6):
 
 def model_bench(corner):
     path = blocks.parameters_for(corner, corner.folder / "parameters.txt", mismatch=False)
-    values = parameters.read(path)
+    values = parameters.read(path, dac=True)
     core = bandgap.Core.from_parameters(values)
     model = bandgap.solve(core).vref
 
@@ -59,15 +60,53 @@ def model_bench(corner):
     say("model_vref_27", float(bandgap.solve(at_27).vref[bandgap.index_of(at_27.temp_c, 27)]), 7)
     say("transistor_vref_27", float(bandgap.on_grid(temp, transistors, 27)[0]), 7)
     say("model_vn_uvrms", 1e6 * bandgap.integrated_noise(noise.frequency, density), 4)
+    say_dac(core)
+    say_codes(corner, core)
 
 
-def mismatch_model(corner, trim_unit=False):
-    """Parameters, core with 27 C on its grid, and mismatch of a sample run."""
+def say_codes(corner, core):
+    """The model against the transistors at every code, at the corner's temperature: VREF and
+    each step from one code to the next. Printed, not judged: model_agreement holds code 64."""
+    codes, transistors = blocks.every_code(corner)
+    here = core.with_temperature(corner.temp)
+    model = trim.curves(here)[codes, bandgap.index_of(here.temp_c, corner.temp)]
+    np.savetxt(corner.folder / "model_codes.txt", np.column_stack([codes, model, transistors]),
+               header=f"code model_V transistors_V at {corner.temp:g} C", fmt="%.9g")
+    # a point of the transistors' sweep that left the operating branch (more than 10% from
+    # nominal, as the benches' own band) is counted and left out, with the steps either side
+    nominal = nominal_vref()
+    on_branch = np.abs(transistors - nominal) < 0.1 * nominal
+    steps_on = on_branch[1:] & on_branch[:-1]
+    difference, index = bandgap.largest_difference(model[on_branch], transistors[on_branch])
+    steps, step_index = bandgap.largest_difference(np.diff(model)[steps_on], np.diff(transistors)[steps_on])
+    say("code_off_branch", int(np.count_nonzero(~on_branch)), 3)
+    say("code_agreement_mv", 1e3 * difference, 4)
+    say("code_agreement_code", codes[on_branch][index], 3)
+    say("code_step_agreement_uv", 1e6 * steps, 4)
+    say("code_step_agreement_code", codes[:-1][steps_on][step_index], 3)
+
+
+def say_dac(core):
+    """The DAC's units at 27 C, and its trees' leakage at the code-64 taps at 125 C."""
+    at_27 = core.with_temperature(27)
+    index = bandgap.index_of(at_27.temp_c, 27)
+    say("dac_fine_27_ohm", float(at_27.dac_fine[index]), 5)
+    say("dac_coarse_27_ohm", float(at_27.dac_coarse[index]), 5)
+    say("dac_coarse_per_fine_27", float(at_27.dac_coarse[index] / at_27.dac_fine[index]), 5)
+    say("dac_coarse_per_fine_m40", float(core.dac_coarse[0] / core.dac_fine[0]), 5)
+    say("dac_coarse_per_fine_125", float(core.dac_coarse[-1] / core.dac_fine[-1]), 5)
+    say("dac_r1_leg_27_ohm", float(at_27.dac_r1_leg[index]), 5)
+    dac = bandgap.strings(core)
+    say("dac_a_leak_125_na", 1e9 * float(dac.a_top[-1] + dac.a_bottom[-1]), 4)
+    say("dac_b_leak_125_na", 1e9 * float(dac.b_top[-1] + dac.b_bottom[-1]), 4)
+
+
+def mismatch_model(corner, bench):
+    """Parameters, core and mismatch of a sample run."""
     if not corner.seed:
-        raise blocks.BenchError(f"the {'trim' if trim_unit else 'yield'} runs on mismatch samples; "
-                                "SIGNOFF_SEED is not set")
-    path = blocks.parameters_for(corner, corner.folder / "parameters.txt", mismatch=True, trim=trim_unit)
-    values = parameters.read(path, mismatch=True, trim=trim_unit)
+        raise blocks.BenchError(f"the {bench} runs on mismatch samples; SIGNOFF_SEED is not set")
+    path = blocks.parameters_for(corner, corner.folder / "parameters.txt", mismatch=True)
+    values = parameters.read(path, mismatch=True, dac=True)
     core = bandgap.Core.from_parameters(values)
     return values, core, bandgap.Mismatch.from_parameters(values)
 
@@ -96,7 +135,7 @@ def say_mismatch(values, mismatch, vref, temp_c):
 
 
 def yield_bench(corner):
-    values, core, mismatch = mismatch_model(corner)
+    values, core, mismatch = mismatch_model(corner, "yield")
     noise = bandgap.Noise.from_parameters(values)
     noise_rms = bandgap.integrated_noise(noise.frequency, bandgap.output_noise(core, noise, corner.temp))
     nominal = nominal_vref()
@@ -121,37 +160,47 @@ def yield_bench(corner):
 
 
 def trim_prediction(values, seed, nominal, offset_factor=1.0, target=None):
-    """The trimmed box from a parameter file's values, as figures in print order, with the
-    trimmed parts. offset_factor scales the amplifier's offset sigma, for what-if runs; target
-    (V) replaces the centred one."""
+    """The trim by the tester's procedure on the Monte Carlo's parts, from a parameter file's
+    values: figures in print order, with the trimmed and untrimmed parts. offset_factor scales
+    the amplifier's offset sigma, for what-if runs; target (V) replaces the centred one."""
     core = bandgap.Core.from_parameters(values).with_temperature(27)
     mismatch = bandgap.Mismatch.from_parameters(values).scaled_offset(offset_factor)
-    unit = bandgap.on_grid(np.asarray(values["temperature"]), values["trim_unit"], core.temp_c)
     at_27 = bandgap.index_of(core.temp_c, 27)
 
     if target is None:
-        target = trim.centred_target(core, unit, nominal)
+        target = trim.centred_target(core, nominal)
     parts = bandgap.draw_parts(core, mismatch, DRAWS, seed=seed)
     untrimmed = bandgap.solve(core, **parts).vref
-    trimmed = trim.trim(core, parts, unit, target)
+    trimmed = trim.trim(core, parts, target)
     result = trim.box(trimmed, nominal, target, TRIMMED_BAND_PCT)
     mean = bandgap.solve(core)
-    step = bandgap.solve(core, trim=unit).vref - mean.vref
+    steps = trim.steps(core)
     untrimmed_high, untrimmed_low = trim.extremes(untrimmed, nominal)
     figures = {
+        "trim_within_pct": (result.within_pct, 5),
         "trim_box_pct": (result.box_pct, 4),
+        "trim_worst_box_pct": (result.worst_pct, 4),
         "trim_high_pct": (result.high_pct, 4),
         "trim_low_pct": (result.low_pct, 4),
         "trim_margin_pct": (TRIMMED_BAND_PCT - result.box_pct, 4),
-        "trim_within_pct": (result.within_pct, 5),
         "trim_error_27_pct": (result.error_pct, 4),
         "trim_code_low": (result.code_low, 3),
         "trim_code_high": (result.code_high, 3),
+        "trim_moved_pct": (100.0 * float(np.mean(trimmed.code != trimmed.first)), 4),
+        "trim_off_nearest_pct": (100.0 * float(np.mean(trimmed.code != trimmed.nearest)), 4),
         "trim_target": (target, 7),
         "trim_target_offset_pct": (100 * (target - nominal) / nominal, 4),
-        "trim_step_27_mv": (1e3 * step[at_27], 4),
-        "trim_step_125_mv": (1e3 * step[-1], 4),
-        "trim_unit_27_ohm": (unit[at_27], 5),
+        "trim_fine_step_27_mv": (1e3 * steps.fine[at_27], 4),
+        "trim_coarse_step_27_mv": (1e3 * steps.coarse[at_27], 4),
+        "trim_wrap_step_27_mv": (1e3 * steps.wrap[at_27], 4),
+        "trim_step_min_27_mv": (1e3 * steps.smallest[at_27], 4),
+        "trim_step_max_27_mv": (1e3 * steps.largest[at_27], 4),
+        "trim_fine_step_125_mv": (1e3 * steps.fine[-1], 4),
+        "trim_coarse_step_125_mv": (1e3 * steps.coarse[-1], 4),
+        "trim_fine_step_m40_mv": (1e3 * steps.fine[0], 4),
+        "trim_coarse_step_m40_mv": (1e3 * steps.coarse[0], 4),
+        "trim_fine_unit_27_ohm": (core.dac_fine[at_27], 5),
+        "trim_coarse_unit_27_ohm": (core.dac_coarse[at_27], 5),
         "branch_current_27_ua": (1e6 * mean.i1[at_27], 5),
         "untrimmed_high_pct": (untrimmed_high, 4),
         "untrimmed_low_pct": (untrimmed_low, 4),
@@ -161,16 +210,16 @@ def trim_prediction(values, seed, nominal, offset_factor=1.0, target=None):
 
 
 def trim_bench(corner):
-    """The trimmed box at the corner. The output noise is left out: the tester averages its
-    reading at 27 C, and the box is a DC figure."""
-    values, _, _ = mismatch_model(corner, trim_unit=True)
+    """The trim at the corner, at its supply (the row sets 1.8 V). The output noise is left out:
+    the tester averages its reading at 27 C, and the box is a DC figure."""
+    values, _, _ = mismatch_model(corner, "trim")
     nominal = nominal_vref()
     figures, trimmed, untrimmed, core, mismatch = trim_prediction(values, int(corner.seed), nominal)
     np.savetxt(corner.folder / "trim_draws.txt",
-               np.column_stack([trimmed.code, 100 * trimmed.error / figures["trim_target"][0],
+               np.column_stack([trimmed.first, trimmed.code, 100 * trimmed.error / figures["trim_target"][0],
                                 100 * (trimmed.vref.max(axis=1) - nominal) / nominal,
                                 100 * (trimmed.vref.min(axis=1) - nominal) / nominal]),
-               header="code error_27C_pct highest_pct lowest_pct", fmt="%.6g")
+               header="first_code code error_27C_pct highest_pct lowest_pct", fmt="%.6g")
     for name, (value, digits) in figures.items():
         say(name, value, digits)
     say_mismatch(values, mismatch, untrimmed, core.temp_c)

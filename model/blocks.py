@@ -19,7 +19,7 @@ BENCHES = ROOT / "benches"
 PNP_FIXTURE = [BENCHES / "model" / "pnp_fixture.sp"]
 RES_FIXTURE = [BENCHES / "model" / "res_fixture.sp"]
 AMPLIFIER_FIXTURE = [BENCHES / "model" / "amplifier_fixture.sp", BENCHES / "load.sp"]
-TRIM_FIXTURE = [BENCHES / "model" / "trim_unit_fixture.sp"]
+DAC_FIXTURE = [BENCHES / "model" / "trim_dac_fixture.sp"]
 TEMPERATURES = np.arange(-40.0, 126.0, 5.0)
 # The mismatch decks sweep temperature from 27 C, where the trim is made, down to -40 C and up
 # to 125 C in even steps that hold both ends (4.1875 and 6.125 C are exact in binary, so no end
@@ -34,7 +34,15 @@ SIGMA_TEMPERATURES = np.concatenate([SWEEP_DOWN[KEPT][::-1], SWEEP_UP[KEPT][1:]]
 NOISE_SWEEP = "dec 10 10 100k"
 SINK_CURRENT = 0.25e-6          # res_fixture's sinks
 DRIVE = 1.24                    # the resistor array's top, near VREF
-TRIM_CURRENT = 100e-6           # trim_unit_fixture's drive, for a drop well above vntol
+# The DAC bench's codes: 8 k + (k mod 8) for k = 0 to 15 takes every coarse tap once and every
+# fine tap twice. Each code has a held instance (every string's ends at one voltage) and a driven
+# one (each string's top DAC_DRIVE above its bottom), so the difference is the resistors alone.
+DAC_BENCH_CODES = [8 * k + k % 8 for k in range(16)]
+DAC_DRIVE = 0.05
+DAC_DECK = 2
+# A tap off its place by one fine unit moves a gate by 1/128 of the A string; the units must
+# give every measured tap and string to a hundredth of that.
+DAC_TAP_TOLERANCE = 1e-4
 INSTANCES = {"pnp": 64, "res": 64, "amplifier": 240}
 
 # ngspice sets up a mismatch deck in a time that grows faster than the square of its devices,
@@ -244,10 +252,11 @@ NODESET = ("v({x}.g)={g:g} v({x}.xamp.d2)={g:g} v({x}.dp)=0.35 v({x}.dn)=0.35 v(
 
 
 def _amplifier_body(corner, point, count):
+    """The fixture's va and vb are the pair's gates, the DAC's taps sa and sb."""
     body = [f"Vsupply vdd 0 dc {corner.vdd} ac 1", "Ren vdd en 1k",
-            f"Bva va 0 V = {pwl(TEMPERATURES, point.va)}",
-            f"Bdrop drop 0 V = {pwl(TEMPERATURES, point.vref - point.vb)}",
-            f"Bicore icore 0 V = {pwl(TEMPERATURES, (point.i1 + point.i8) * 1e6)}"]
+            f"Bva va 0 V = {pwl(TEMPERATURES, point.sa)}",
+            f"Bdrop drop 0 V = {pwl(TEMPERATURES, point.vref - point.sb)}",
+            f"Bicore icore 0 V = {pwl(TEMPERATURES, (point.i2a + point.i2b) * 1e6)}"]
     for k in range(count):
         body.append(f"X{k} va vb{k} vref{k} drop icore iptat{k} en vdd 0 amplifier_fixture")
         nodeset = NODESET.format(x=f"x{k}", g=corner.vdd - 0.7, vdd=corner.vdd, k=corner.vdd - 0.3,
@@ -305,45 +314,162 @@ def _check_follows(vref, expected, name):
                          "it is not on its operating point")
 
 
-# the trim string's fine unit
+# the trim DAC
 
-def trim_unit(corner, header):
-    """r(T) of one fine unit of the trim string, driven by a fixed current."""
-    body = "\n".join([f"Iunit 0 a dc {TRIM_CURRENT:g}", "X1 a 0 trim_unit_fixture"])
-    control = "\n".join(["save v(a)", dc_sweep(TEMPERATURES), "wrdata trim_unit.txt v(a)"])
-    run(corner, "trim_unit", body, control, header, TRIM_FIXTURE)
-    data = table(corner, "trim_unit.txt", len(TEMPERATURES))
-    return {"trim_unit": data[:, 1] / TRIM_CURRENT}
+def _dac_instance(name, code, ends):
+    """A trim_dac_fixture at code whose six string ends each hang from a node of ends through
+    an ammeter, so i(v<name>at) is the current into the A string's top, and so on."""
+    lines = []
+    nodes = []
+    for port, source in zip(("at", "ab", "bt", "bb", "ct", "cb"), ends):
+        lines.append(f"V{name}{port} {source} {name}{port} 0")
+        nodes.append(f"{name}{port}")
+    lines.append(f"X{name} {' '.join(nodes)} {name}sa {name}sb vdd 0 trim_dac_fixture code={code}")
+    return lines
+
+
+def trim_dac(corner, header, point):
+    """The DAC's units and its trees' leakage from -40 to 125 C, at the core's voltages.
+
+    Each code of DAC_BENCH_CODES has two instances. The held one has each string's ends at the
+    core's voltage there (the A string at the 1x emitter, the B string at R1's top, the R1 leg
+    at the 8x emitters), so its currents and gate shifts are the leakage alone. The driven one
+    has each string's top DAC_DRIVE higher, and its differences from the held one are the
+    resistor divider's: each string's resistance and its gate's height. The units are then
+    checked against every tap and string, so a leaf whose taps moved fails here. ngspice sets
+    up a deck in a time that grows fast with its instances (two codes 1.2 s, eight 9.5 s), so
+    each deck holds DAC_DECK codes.
+    """
+    rows = []
+    for deck in range(0, len(DAC_BENCH_CODES), DAC_DECK):
+        codes = DAC_BENCH_CODES[deck:deck + DAC_DECK]
+        body = [f"Vsupply vdd 0 {corner.vdd}",
+                f"Bea ea 0 V = {pwl(TEMPERATURES, point.e1)}",
+                f"Beb eb 0 V = {pwl(TEMPERATURES, point.vr1)}",
+                f"Bec ec 0 V = {pwl(TEMPERATURES, point.e8)}"]
+        body += [f"Bu{end} u{end} 0 V = v(e{end}) + {DAC_DRIVE:g}" for end in "abc"]
+        columns = ["v(ea)", "v(eb)"]
+        for k, code in enumerate(codes):
+            body += _dac_instance(f"h{k}", code, ("ea", "ea", "eb", "eb", "ec", "ec"))
+            body += _dac_instance(f"d{k}", code, ("ua", "ea", "ub", "eb", "uc", "ec"))
+            columns += [f"i(vh{k}{port})" for port in ("at", "ab", "bt", "bb", "ct", "cb")]
+            columns += [f"v(h{k}sa)", f"v(h{k}sb)", f"i(vd{k}at)", f"i(vd{k}bt)", f"i(vd{k}ct)",
+                        f"v(d{k}sa)", f"v(d{k}sb)"]
+        names = " ".join(columns)
+        name = f"trim_dac{deck // DAC_DECK}"
+        control = "\n".join([f"save {names}", dc_sweep(TEMPERATURES), f"wrdata {name}.txt {names}"])
+        run(corner, name, "\n".join(body), control, header, DAC_FIXTURE)
+        data = table(corner, f"{name}.txt", len(TEMPERATURES))
+        # wrdata with a single scale: the sweep, then one column a vector
+        ea, eb = data[:, 1], data[:, 2]
+        rows.append(data[:, 3:].reshape(len(TEMPERATURES), len(codes), 13).transpose(1, 2, 0))
+    per_code = np.concatenate(rows)
+    (held_at, held_ab, held_bt, held_bb, held_ct, held_cb, held_sa, held_sb,
+     driven_at, driven_bt, driven_ct, driven_sa, driven_sb) = per_code.transpose(1, 0, 2)
+    return dac_units(DAC_BENCH_CODES, ea, eb,
+                     held=(held_at, held_ab, held_bt, held_bb, held_ct, held_cb, held_sa, held_sb),
+                     driven=(driven_at, driven_bt, driven_ct, driven_sa, driven_sb))
+
+
+def dac_units(codes, ea, eb, held, driven, drive=DAC_DRIVE, tolerance=DAC_TAP_TOLERANCE):
+    """The DAC's parameters from its bench's readings, one row a code of codes and one column a
+    temperature: the held instances' currents into each string's ends and gate voltages, and
+    the driven instances' currents into each string's top and gate voltages."""
+    held_at, held_ab, held_bt, held_bb, held_ct, held_cb, held_sa, held_sb = held
+    driven_at, driven_bt, driven_ct, driven_sa, driven_sb = driven
+    codes = np.asarray(codes)
+    fine, coarse = bandgap.taps(codes)
+    if sorted(set(coarse)) != list(range(bandgap.COARSE_TAPS)) or sorted(set(fine)) != list(range(bandgap.FINE_TAPS)):
+        raise BenchError("the DAC bench's codes must take every fine and every coarse tap")
+
+    a_string = drive / (driven_at - held_at)
+    b_string = drive / (driven_bt - held_bt)
+    r1_leg = drive / (driven_ct - held_ct)
+    a_gate = a_string * (driven_sa - held_sa) / drive
+    b_gate = b_string * (driven_sb - held_sb) / drive
+
+    coarse_unit = np.mean(b_string, axis=0) / bandgap.B_COARSE
+    fine_unit = np.mean([(a_gate[row] - bandgap.A_BELOW * coarse_unit) / fine[row]
+                         for row in range(len(codes)) if fine[row] > 0], axis=0)
+    expected = {
+        "A string": (a_string, (bandgap.A_BELOW + bandgap.A_ABOVE) * coarse_unit + bandgap.A_FINE * fine_unit),
+        "gate A": (a_gate, bandgap.A_BELOW * coarse_unit + fine[:, None] * fine_unit),
+        "B string": (b_string, bandgap.B_COARSE * coarse_unit + 0 * fine[:, None]),
+        "gate B": (b_gate, (bandgap.B_COARSE - coarse[:, None]) * coarse_unit),
+    }
+    scale = (bandgap.A_BELOW + bandgap.A_ABOVE) * coarse_unit + bandgap.A_FINE * fine_unit
+    for what, (measured, model) in expected.items():
+        worst = np.max(np.abs(measured - model) / scale)
+        if worst > tolerance:
+            row = int(np.argmax(np.max(np.abs(measured - model) / scale, axis=-1)))
+            raise BenchError(f"trim_dac: {what} at code {codes[row]} is {worst:.2e} of the A string "
+                             "from where the model's units put it; the leaf's strings or taps are "
+                             "not as model/bandgap.py counts them")
+    if np.max(np.abs(r1_leg - r1_leg.mean(axis=0)) / r1_leg.mean(axis=0)) > tolerance:
+        raise BenchError("trim_dac: the R1 leg's resistance changes with the code")
+    if np.max(np.abs(held_ct) + np.abs(held_cb)) > 1e-11:
+        raise BenchError("trim_dac: the R1 leg leaks, and the model has no leakage there")
+
+    by_fine = [int(np.flatnonzero(fine == tap)[0]) for tap in range(bandgap.FINE_TAPS)]
+    by_coarse = [int(np.flatnonzero(coarse == tap)[0]) for tap in range(bandgap.COARSE_TAPS)]
+    return {"dac_fine": fine_unit, "dac_coarse": coarse_unit, "dac_r1_leg": r1_leg.mean(axis=0),
+            "dac_a_top_leak": held_at[by_fine].ravel(),
+            "dac_a_bottom_leak": held_ab[by_fine].ravel(),
+            "dac_a_gate_shift": (held_sa - ea)[by_fine].ravel(),
+            "dac_b_top_leak": held_bt[by_coarse].ravel(),
+            "dac_b_bottom_leak": held_bb[by_coarse].ravel(),
+            "dac_b_gate_shift": (held_sb - eb)[by_coarse].ravel()}
 
 
 # the whole circuit
 
-def whole_circuit(corner):
-    """VREF(T) of the transistors, from the tempco bench as signoff runs it, at the same corner."""
-    lines = (BENCHES / "tempco.sp").read_text().splitlines()
-    deck = ["* model: whole circuit, from benches/tempco.sp",
+def _bench_as_signoff_runs_it(corner, bench, name):
+    """Runs benches/BENCH.sp in the corner's folder as NAME.sp, with the corner's header and
+    cells, and its own includes taken from benches/."""
+    lines = (BENCHES / f"{bench}.sp").read_text().splitlines()
+    deck = [f"* model: {name}, from benches/{bench}.sp",
             f".include {corner.header}", f".include {corner.netlist}"]
     for line in lines[1:]:
         words = line.split()
         if words and words[0].lower() == ".include":
             line = f".include {(BENCHES / words[1]).resolve()}"
         deck.append(line)
-    path = corner.folder / "whole_circuit.sp"
+    path = corner.folder / f"{name}.sp"
     path.write_text("\n".join(deck) + "\n")
     _ngspice(path)
+
+
+def whole_circuit(corner):
+    """VREF(T) of the transistors, from the tempco bench as signoff runs it, at the same corner."""
+    _bench_as_signoff_runs_it(corner, "tempco", "whole_circuit")
     data = np.loadtxt(corner.folder / "vref_temp.txt")
     if data.ndim != 2 or data.shape[1] < 2 or not np.all(np.isfinite(data)):
         raise BenchError(f"{corner.folder / 'vref_temp.txt'} is not a temperature sweep")
     return data[:, 0], data[:, 1]
 
 
+def every_code(corner):
+    """VREF of the transistors at every trim code, at the corner's temperature and supply, from
+    the trim_codes bench as signoff runs it. Its sweep steps the code from 0.25 to 127.25."""
+    _bench_as_signoff_runs_it(corner, "trim_codes", "every_code")
+    path = corner.folder / "trim_codes.txt"
+    data = np.loadtxt(path) if path.is_file() else np.empty((0, 0))
+    if data.ndim != 2 or data.shape[0] != bandgap.CODES or data.shape[1] < 2 or not np.all(np.isfinite(data)):
+        raise BenchError(f"{path} is not a sweep of the {bandgap.CODES} codes")
+    codes = np.round(data[:, 0] - 0.25).astype(int)
+    if not np.array_equal(codes, np.arange(bandgap.CODES)):
+        raise BenchError(f"{path}: the sweep's codes are not 0 to {bandgap.CODES - 1}")
+    return codes, data[:, 1]
+
+
 # all of it
 
-def parameters_for(corner, path, mismatch, trim=False):
+def parameters_for(corner, path, mismatch):
     """Runs the block benches in order and writes the parameter file.
 
     The resistors give the bias for the PNP bench (VT ln 8 / R1). A first pass of the model
-    without offset then gives the amplifier fixture its va, VREF and core current.
+    without the DAC and the offset gives the DAC bench the core's voltages at its strings' ends,
+    and a second pass with the DAC gives the amplifier fixture its gates, VREF and core current.
     """
     header = corner.nominal_header()
     values = {"vdd": corner.vdd, "temperature": TEMPERATURES}
@@ -352,6 +478,8 @@ def parameters_for(corner, path, mismatch, trim=False):
     values["bias_current"] = bias
     values.update(pnp(corner, header, bias))
     values["offset"] = np.zeros_like(TEMPERATURES)
+    point = bandgap.solve(bandgap.Core.from_parameters(values, offset=False))
+    values.update(trim_dac(corner, header, point))
     point = bandgap.solve(bandgap.Core.from_parameters(values, offset=False))
     values.update(amplifier(corner, header, point))
 
@@ -365,11 +493,7 @@ def parameters_for(corner, path, mismatch, trim=False):
         values["sigma_unit"] = resistor_mismatch(corner)
         values.update(amplifier_mismatch(corner, point))
 
-    if trim:
-        values.update(trim_unit(corner, header))
-
-    order = (list(parameters.CORE) + (list(parameters.MISMATCH) if mismatch else [])
-             + (list(parameters.TRIM) if trim else []))
+    order = list(parameters.CORE) + list(parameters.DAC) + (list(parameters.MISMATCH) if mismatch else [])
     parameters.write(path, {name: values[name] for name in order},
                      comment=f"rein-centroid model parameters from the block benches in {corner.folder}")
     return path

@@ -3,7 +3,8 @@
 One line a parameter, `name [unit] = value value ...`, with `#` comments. A list follows its
 grid: the temperature grid, the noise frequency grid or the mismatch temperature grid. A
 covariance is a square matrix over one or two devices at the mismatch temperatures, written
-row by row.
+row by row. A DAC parameter with rows holds one list on its grid for each of the DAC's taps,
+one after another.
 """
 
 import math
@@ -26,6 +27,7 @@ class Spec:
     grid: str = ""          # "", "temperature", "noise_frequency" or "sigma_temperature"
     above_low: bool = False  # the low bound itself is out of range
     devices: int = 0         # a covariance over this many devices at each point of its grid
+    rows: int = 0            # this many lists on the grid, one after another (one a DAC tap)
 
 
 # Each range is the physical one for this core, wide enough for every corner.
@@ -58,12 +60,24 @@ MISMATCH = {
     "sigma_unit": Spec("1", 0.0, 0.2, above_low=True),
 }
 
-# the trim string's fine unit
-TRIM = {
-    "trim_unit": Spec("ohm", 1.0, 1e5, grid="temperature", above_low=True),
+# The trim DAC (cells/trim_dac.sp) from its block bench: one fine and one coarse unit, the R1
+# leg's string, and the trees' leakage at each tap, with the string's ends held at the core's
+# voltages: the currents drawn into the string at its top and its bottom, and the gate's shift
+# from the ends' voltage. The A string's rows are the fine taps f = 0 to 7, the B string's the
+# coarse taps m = 0 to 15, each row a list on the temperature grid.
+DAC = {
+    "dac_fine": Spec("ohm", 1.0, 1e5, grid="temperature", above_low=True),
+    "dac_coarse": Spec("ohm", 1.0, 1e6, grid="temperature", above_low=True),
+    "dac_r1_leg": Spec("ohm", 1.0, 1e6, grid="temperature", above_low=True),
+    "dac_a_top_leak": Spec("A", -1e-6, 1e-6, grid="temperature", rows=8),
+    "dac_a_bottom_leak": Spec("A", -1e-6, 1e-6, grid="temperature", rows=8),
+    "dac_a_gate_shift": Spec("V", -1e-3, 1e-3, grid="temperature", rows=8),
+    "dac_b_top_leak": Spec("A", -1e-6, 1e-6, grid="temperature", rows=16),
+    "dac_b_bottom_leak": Spec("A", -1e-6, 1e-6, grid="temperature", rows=16),
+    "dac_b_gate_shift": Spec("V", -1e-3, 1e-3, grid="temperature", rows=16),
 }
 
-SPECS = {**CORE, **MISMATCH, **TRIM}
+SPECS = {**CORE, **MISMATCH, **DAC}
 LINE = re.compile(r"^([a-z][a-z0-9_]*)\s*\[([^\]]+)\]\s*=\s*(.+)$")
 
 
@@ -77,10 +91,10 @@ def write(path, values, comment=""):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def read(path, mismatch=False, trim=False):
+def read(path, mismatch=False, dac=False):
     """Reads and checks a parameter file. Returns name -> float or list of floats.
 
-    Every parameter of CORE must be there, and of MISMATCH and TRIM too when they are asked
+    Every parameter of CORE must be there, and of MISMATCH and DAC too when they are asked
     for. Nothing falls back to a default.
     """
     path = Path(path)
@@ -118,7 +132,7 @@ def read(path, mismatch=False, trim=False):
                     f"{spec.low:g} to {spec.high:g} {spec.unit}")
         values[name] = numbers if spec.grid else _scalar(path, number, name, numbers)
 
-    wanted = dict(CORE, **(MISMATCH if mismatch else {}), **(TRIM if trim else {}))
+    wanted = dict(CORE, **(MISMATCH if mismatch else {}), **(DAC if dac else {}))
     missing = [name for name in wanted if name not in values]
     if missing:
         raise ParameterError(f"{path}: missing parameter {', '.join(missing)}")
@@ -132,11 +146,12 @@ def read(path, mismatch=False, trim=False):
         for name, spec in SPECS.items():
             if spec.grid != grid or name == grid or name not in values:
                 continue
-            size = (spec.devices * len(axis)) ** 2 if spec.devices else len(axis)
+            size = (spec.devices * len(axis)) ** 2 if spec.devices else max(spec.rows, 1) * len(axis)
             if len(values[name]) != size:
                 raise ParameterError(
                     f"{path}: {name} has {len(values[name])} values for {len(axis)} points of {grid}"
-                    + (f" and {spec.devices} device(s), expected {size}" if spec.devices else ""))
+                    + (f" and {spec.devices} device(s), expected {size}" if spec.devices else "")
+                    + (f" and {spec.rows} rows, expected {size}" if spec.rows else ""))
             if spec.devices:
                 _check_covariance(path, name, values[name])
     return values

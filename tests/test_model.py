@@ -206,78 +206,272 @@ def test_a_temperature_off_the_grid_is_refused():
         bandgap.index_of(np.array([-40.0, 27.0, 125.0]), 25)
 
 
-# trim
+# the trim DAC: code to taps
 
-def trim_case():
-    values = parameters.read(CASES / "trim_ideal.txt", trim=True)
-    ideal = bandgap.Core.from_parameters(values)
-    return ideal, np.asarray(values["trim_unit"])
+def dac_case(name="trim_ideal.txt", **change):
+    values = parameters.read(CASES / name, dac=True)
+    values.update(change)
+    return bandgap.Core.from_parameters(values)
 
 
-def parts_with_offsets(ideal, steps, unit):
-    """Parts whose amplifier offset is a whole number of steps at every temperature: an offset
-    of -n r I1 lifts VREF by n steps, and code 64 - n then gives back the ideal core."""
-    i1 = bandgap.solve(ideal).i1
+@pytest.mark.parametrize("code, fine, coarse", [(0, 0, 0), (7, 7, 0), (8, 0, 1), (63, 7, 7), (64, 0, 8),
+                                                (65, 1, 8), (71, 7, 8), (72, 0, 9), (127, 7, 15)])
+def test_code_takes_fine_tap_mod_8_and_coarse_tap_div_8(code, fine, coarse):
+    assert bandgap.taps(code) == (fine, coarse)
+
+
+def test_every_code_has_its_own_pair_of_taps():
+    fine, coarse = bandgap.taps(np.arange(128))
+    assert sorted(zip(fine.tolist(), coarse.tolist())) == [(f, m) for f in range(8) for m in range(16)]
+    assert np.array_equal(8 * coarse + fine, np.arange(128))
+
+
+@pytest.mark.parametrize("code", [-1, 128, 64.5])
+def test_a_code_off_the_range_or_between_codes_is_refused(code):
+    with pytest.raises(ValueError, match="code"):
+        bandgap.taps(code)
+
+
+def test_gates_sit_where_the_strings_are_tapped():
+    ideal = dac_case()
+    fine_unit, coarse_unit = 256.0, 2048.0
+    codes = np.arange(128)[:, None]
+    dac = bandgap.strings(ideal, codes)
+    f, m = codes % 8, codes // 8
+    # gate A: tap f is 64 + f fine units above the 1x emitter (8 coarse units are 64 fine)
+    assert dac.a_gate == pytest.approx(np.broadcast_to((64 + f) * fine_unit, dac.a_gate.shape))
+    # gate B: tap m is 16 - m coarse units above R1's top
+    assert dac.b_gate == pytest.approx(np.broadcast_to((16 - m) * coarse_unit, dac.b_gate.shape))
+    # the strings: 8 coarse, 8 fine and 7 coarse units; 16 coarse units; whatever the code
+    assert dac.a_string == pytest.approx(np.full(3, 15 * coarse_unit + 8 * fine_unit))
+    assert dac.b_string == pytest.approx(np.full(3, 16 * coarse_unit))
+    reset = bandgap.strings(ideal)
+    assert reset.a_gate == pytest.approx(np.full(3, 8 * coarse_unit))
+    assert reset.b_gate == pytest.approx(np.full(3, 8 * coarse_unit))
+
+
+def test_leakage_is_taken_at_the_codes_taps():
+    leaky = dac_case("trim_leaky.txt")
+    dac = bandgap.strings(leaky, np.array([[0], [37], [127]]))
+    # 37 is f = 5, m = 4; the case's rows grow by 5% (A) and 2% (B) a tap at 0.3 and 0.6 nA
+    assert dac.a_top[:, 2] == pytest.approx([0.3e-9, 0.3e-9 * 1.25, 0.3e-9 * 1.35])
+    assert dac.b_top[:, 2] == pytest.approx([0.6e-9, 0.6e-9 * 1.08, 0.6e-9 * 1.30])
+    assert dac.b_shift[:, 0] == pytest.approx([6e-9, 6e-9 * 0.88, 6e-9 * 0.55])
+
+
+def test_a_core_without_the_dac_has_its_gates_on_the_emitter_and_r1():
+    ideal = core()
+    solution = bandgap.solve(ideal)
+    assert solution.sa == pytest.approx(solution.e1, abs=1e-15)
+    assert solution.va == pytest.approx(solution.e1, abs=1e-15)
+    assert solution.sb == pytest.approx(solution.vr1, abs=1e-15)
+    assert solution.vb == pytest.approx(solution.vr1, abs=1e-15)
+
+
+def test_reset_code_with_r1_leg_at_a_sixteenth_of_eleven_keeps_the_ratio():
+    """Both legs gain 16 coarse units and R1 gains 16/11 of one, so the ideal core keeps
+    R2/R1; only its current falls by R1 / (R1 + Rl), which moves Vbe1 by VT ln of that."""
+    plain = core()
+    ideal = dac_case(dac_r1_leg=[16 * 2048 / 11] * 3)
+    with_dac = bandgap.solve(ideal)
+    leg = 16 * 2048 / 11
+    assert with_dac.i1 == pytest.approx(with_dac.i8, rel=1e-9)
+    assert with_dac.i8 == pytest.approx(ideal_delta_vbe(ideal.temp_c) / (ideal.r1 + leg), rel=1e-9)
+    shift = bandgap.thermal_voltage(ideal.temp_c) * np.log(ideal.r1 / (ideal.r1 + leg))
+    assert with_dac.vref - bandgap.solve(plain).vref == pytest.approx(shift, abs=1e-9)
+
+
+@pytest.mark.parametrize("case", ["trim_ideal.txt", "trim_leaky.txt"])
+@pytest.mark.parametrize("code", [0, 37, 64, 71, 72, 127])
+def test_solution_holds_the_loop_and_both_legs(case, code):
+    dac_core = dac_case(case)
+    solution = bandgap.solve(dac_core, offset=np.full(3, 0.4e-3), code=code)
+    dac = bandgap.strings(dac_core, code)
+    assert solution.sa - solution.sb == pytest.approx(np.full(3, 0.4e-3), abs=1e-12)
+    # VREF from the A leg: R2a carries i1 and the A string's leakage
+    assert solution.i2a == pytest.approx(solution.i1 + dac.a_top + dac.a_bottom, rel=1e-12)
+    assert solution.va + dac_core.r2a * solution.i2a == pytest.approx(solution.vref, abs=1e-12)
+    assert solution.vr1 - solution.e8 == pytest.approx((dac_core.r1 + dac.r1_leg) * solution.i8, rel=1e-12)
+
+
+def test_raising_the_code_raises_vref():
+    for case in ("trim_ideal.txt", "trim_leaky.txt"):
+        every = trim.curves(dac_case(case).with_temperature(27))
+        assert np.all(np.diff(every, axis=0) > 0), case
+
+
+def test_a_short_coarse_unit_shows_at_each_coarse_boundary():
+    """Across a boundary gate A falls 7 fine units and gate B one coarse unit, so the step there
+    is about C/F - 7 fine steps: one with C = 8 F, 0.75 with the leaky case's C = 7.75 F. Off
+    code 64 the gates' heights differ and the branches' currents with them, so a coarse unit's
+    step is not exactly eight fine ones even in the ideal DAC (0.7% off)."""
+    def wrap_per_fine(name):
+        # the step grows some 0.25% a code, so the wrap (71 to 72) is set against its neighbours
+        single = np.diff(trim.curves(dac_case(name)), axis=0)
+        return single[71] / (0.5 * (single[70] + single[72]))
+
+    ideal = wrap_per_fine("trim_ideal.txt")
+    assert ideal == pytest.approx(np.ones(3), rel=0.01)
+    # at 125 C the leaky case's leakage, which differs by tap, passes through R2a and R2b and
+    # moves the steps too, so only -40 and 27 C show the units alone
+    assert (wrap_per_fine("trim_leaky.txt") - ideal)[:2] == pytest.approx(np.full(2, -0.25), abs=0.005)
+    ideal = trim.steps(dac_case())
+    assert ideal.coarse / ideal.fine == pytest.approx(np.full(3, 8.0), rel=0.02)
+
+
+def test_the_step_raises_vref_by_the_loop_gain_times_r_i1():
+    ideal = dac_case()
+    base = bandgap.solve(ideal)
+    step = bandgap.solve(ideal, code=65).vref - base.vref
+    # a gate raised by r I1 is an offset of -r I1, which the loop carries at about 13
+    assert step == pytest.approx(256.0 * base.i1 * offset_gain(ideal), rel=0.02)
+
+
+# the DAC's block bench, on readings made up from known units
+
+def dac_readings(fine_unit=256.0, coarse_unit=2050.0, leg=3100.0, moved=None):
+    """Held and driven readings of the DAC bench's codes at two temperatures, from known units
+    and leakage that differs by tap; moved = (code, units) puts that code's B tap off its place."""
+    codes = np.array(blocks.DAC_BENCH_CODES)
+    f, m = codes[:, None] % 8, codes[:, None] // 8
+    drive, ends = blocks.DAC_DRIVE, np.array([0.6, 0.5])
+    a_string = 15 * coarse_unit + 8 * fine_unit + 0 * f
+    b_string = 16 * coarse_unit + 0 * f
+    a_gate = 8 * coarse_unit + f * fine_unit
+    b_gate = (16 - m) * coarse_unit * np.ones(2)
+    if moved:
+        b_gate = np.where(codes[:, None] == moved[0], b_gate + moved[1] * coarse_unit, b_gate)
+    held = [1e-10 * (1 + f) * np.ones(2), 2e-10 * (1 + f) * np.ones(2), 3e-10 * (1 + m) * np.ones(2),
+            4e-10 * (1 + m) * np.ones(2), np.zeros((16, 2)), np.zeros((16, 2)),
+            ends + 1e-6 * f, ends + 2e-6 * m]
+    driven = [held[0] + drive / a_string, held[2] + drive / b_string, held[4] + drive / leg + 0 * f,
+              held[6] + drive * a_gate / a_string, held[7] + drive * b_gate / b_string]
+    return codes, ends, held, driven
+
+
+def test_dac_bench_gives_the_units_and_each_taps_leakage():
+    codes, ends, held, driven = dac_readings()
+    values = blocks.dac_units(codes, ends, ends, held, driven)
+    assert values["dac_fine"] == pytest.approx([256.0, 256.0])
+    assert values["dac_coarse"] == pytest.approx([2050.0, 2050.0])
+    assert values["dac_r1_leg"] == pytest.approx([3100.0, 3100.0])
+    # one row a tap, in tap order, each a list on the temperature grid
+    assert np.reshape(values["dac_a_top_leak"], (8, 2))[:, 0] == pytest.approx(1e-10 * np.arange(1, 9))
+    assert np.reshape(values["dac_b_bottom_leak"], (16, 2))[:, 1] == pytest.approx(4e-10 * np.arange(1, 17))
+    assert np.reshape(values["dac_a_gate_shift"], (8, 2))[:, 0] == pytest.approx(1e-6 * np.arange(8), abs=1e-12)
+    assert np.reshape(values["dac_b_gate_shift"], (16, 2))[:, 1] == pytest.approx(2e-6 * np.arange(16), abs=1e-12)
+
+
+def test_dac_bench_fails_on_a_tap_off_its_place():
+    codes, ends, held, driven = dac_readings(moved=(27, 1))
+    with pytest.raises(blocks.BenchError, match="gate B at code 27"):
+        blocks.dac_units(codes, ends, ends, held, driven)
+
+
+# the tester's procedure
+
+def procedure_cases():
+    cases = []
+    for line in (CASES / "trim_procedure.txt").read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            name, fine, wrap, target, first, code = line.split()
+            steps = np.array([float(wrap) if (c + 1) % 8 == 0 else float(fine) for c in range(127)]) * 1e-6
+            vref = np.concatenate([[0.0], np.cumsum(steps)])
+            vref = 1.24 + vref - vref[64]
+            cases.append((name, vref, 1.24 + 1e-6 * float(target), int(first), int(code)))
+    return cases
+
+
+@pytest.mark.parametrize("case", procedure_cases(), ids=lambda case: case[0])
+def test_procedure_on_known_parts(case):
+    _, vref, target, first, code = case
+    found, jumped = trim.procedure(vref, target)
+    assert (int(jumped[0]), int(found[0])) == (first, code)
+
+
+def test_procedure_searches_every_part_at_once():
+    cases = procedure_cases()
+    table = np.array([case[1] for case in cases])
+    found, jumped = trim.procedure(table, np.array([case[2] for case in cases]))
+    assert found.tolist() == [case[4] for case in cases]
+    assert jumped.tolist() == [case[3] for case in cases]
+
+
+def test_procedure_refuses_a_part_whose_step_it_cannot_read():
+    flat = np.full((1, 128), 1.24)
+    with pytest.raises(ValueError, match="step"):
+        trim.procedure(flat, 1.25)
+
+
+# the trim on the model's parts
+
+def trim_case(name="trim_ideal.txt"):
+    return dac_case(name)
+
+
+def parts_with_offsets(ideal, steps):
+    """Parts whose amplifier offset is what code 64 - n moves the gates by at the reset code's
+    currents, f r I1 + (m - 8) R I8 with r and R the fine and coarse units: code 64 - n then
+    gives back the reset code's currents, and its VREF, at every temperature. Beyond the range
+    the same sum goes on (the ideal DAC's steps)."""
+    base = bandgap.solve(ideal)
     count = len(steps)
     parts = {name: np.tile(getattr(ideal, name), (count, 1))
              for name in ("vbe1", "vbe8", "r2a", "r2b", "r1")}
-    parts["offset"] = -np.asarray(steps, dtype=float)[:, None] * unit * i1
+    codes = 64 - np.asarray(steps)[:, None]
+    fine, coarse = codes % 8, codes // 8
+    parts["offset"] = fine * ideal.dac_fine * base.i1 + (coarse - 8) * ideal.dac_coarse * base.i8
     return parts
 
 
-def test_ideal_part_trims_to_the_reset_code_with_no_error():
-    ideal, unit = trim_case()
+@pytest.mark.parametrize("name", ["trim_ideal.txt", "trim_leaky.txt"])
+def test_ideal_part_trims_to_the_reset_code_with_no_error(name):
+    ideal = trim_case(name)
     target = bandgap.solve(ideal).vref[1]
-    trimmed = trim.trim(ideal, parts_with_offsets(ideal, [0], unit), unit, target)
+    trimmed = trim.trim(ideal, parts_with_offsets(ideal, [0]), target)
     assert list(trimmed.code) == [64]
     assert abs(trimmed.error[0]) < 1e-12
     assert trimmed.vref[0] == pytest.approx(bandgap.solve(ideal).vref, abs=1e-12)
 
 
-@pytest.mark.parametrize("steps", [[5, -7], [-7, 5], [1, -1], [63, -63]])
+@pytest.mark.parametrize("steps", [[5, -7], [-7, 5], [1, -1], [8, -8], [63, -63]])
 def test_part_offset_by_whole_steps_trims_back_with_no_error(steps):
-    ideal, unit = trim_case()
+    ideal = trim_case()
     target = bandgap.solve(ideal).vref[1]
-    trimmed = trim.trim(ideal, parts_with_offsets(ideal, steps, unit), unit, target)
+    trimmed = trim.trim(ideal, parts_with_offsets(ideal, steps), target)
     assert list(trimmed.code) == [64 - n for n in steps]
+    # the ideal DAC rises at every code, so the procedure ends on the nearest code
+    assert list(trimmed.nearest) == list(trimmed.code)
     assert np.max(np.abs(trimmed.error)) < 1e-9
     assert trimmed.vref == pytest.approx(np.tile(bandgap.solve(ideal).vref, (2, 1)), abs=1e-9)
 
 
-def test_the_step_raises_vref_by_the_loop_gain_times_r_i1():
-    ideal, unit = trim_case()
-    base = bandgap.solve(ideal)
-    step = bandgap.solve(ideal, trim=unit).vref - base.vref
-    # a gate raised by r I1 is an offset of -r I1, which the loop carries at about 13
-    assert step == pytest.approx(unit * base.i1 * offset_gain(ideal), rel=0.01)
-
-
 @pytest.mark.parametrize("steps, code, sign", [([80], 0, 1), ([-80], 127, -1)])
 def test_a_part_beyond_the_range_is_clamped_and_its_error_shows(steps, code, sign):
-    ideal, unit = trim_case()
+    ideal = trim_case()
     target = bandgap.solve(ideal).vref[1]
-    trimmed = trim.trim(ideal, parts_with_offsets(ideal, steps, unit), unit, target)
+    trimmed = trim.trim(ideal, parts_with_offsets(ideal, steps), target)
     assert list(trimmed.code) == [code]
-    step = (bandgap.solve(ideal, trim=unit).vref - bandgap.solve(ideal).vref)[1]
+    step = trim.steps(ideal).fine[1]
     short = abs(steps[0]) - (64 if code == 0 else 63)
     # the step shrinks and grows by some 10% over the range, so the error is known that well
     assert sign * trimmed.error[0] == pytest.approx(short * step, rel=0.15)
 
 
 def test_codes_never_leave_the_range():
-    ideal, unit = trim_case()
+    ideal = trim_case()
     target = bandgap.solve(ideal).vref[1]
-    trimmed = trim.trim(ideal, parts_with_offsets(ideal, np.arange(-120, 121, 3), unit), unit, target)
+    trimmed = trim.trim(ideal, parts_with_offsets(ideal, np.arange(-120, 121, 3)), target)
     assert trimmed.code.min() == 0 and trimmed.code.max() == 127
     assert np.all(np.diff(trimmed.code) <= 0)
 
 
 def test_centred_target_keeps_a_curve_already_centred():
-    ideal, unit = trim_case()
+    ideal = trim_case()
     vref = bandgap.solve(ideal).vref
     nominal = 0.5 * (vref.max() + vref.min())
-    assert trim.centred_target(ideal, unit, nominal) == pytest.approx(vref[1], abs=1e-9)
-    assert trim.centred_target(ideal, unit, nominal + 1e-3) > vref[1] + 0.5e-3
+    assert trim.centred_target(ideal, nominal) == pytest.approx(vref[1], abs=1e-9)
+    assert trim.centred_target(ideal, nominal + 1e-3) > vref[1] + 0.5e-3
 
 
 @pytest.mark.parametrize("flip", [False, True])
@@ -417,10 +611,20 @@ def test_mismatch_is_not_asked_of_a_model_file():
         parameters.read(CASES / "model_ideal.txt", mismatch=True)
 
 
-@pytest.mark.parametrize("case", ["trim_missing_unit.txt", "trim_garbled.txt"])
-def test_bad_trim_file_fails_naming_the_unit(case):
-    with pytest.raises(parameters.ParameterError, match="trim_unit"):
-        parameters.read(CASES / case, trim=True)
+@pytest.mark.parametrize("case, says", [
+    ("dac_missing_fine.txt", "missing parameter dac_fine"),
+    ("dac_garbled.txt", "dac_coarse"),
+    ("dac_short_rows.txt", "dac_b_gate_shift has 45 values .* and 16 rows"),
+])
+def test_bad_dac_file_fails_naming_the_parameter(case, says):
+    with pytest.raises(parameters.ParameterError, match=says):
+        parameters.read(CASES / case, dac=True)
+
+
+def test_dac_is_not_asked_of_a_model_file():
+    assert "dac_fine" not in parameters.read(CASES / "model_ideal.txt")
+    with pytest.raises(parameters.ParameterError, match="dac_"):
+        parameters.read(CASES / "model_ideal.txt", dac=True)
 
 
 # the command benches outside signoff
