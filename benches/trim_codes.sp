@@ -35,7 +35,8 @@ wrdata trim_codes.txt v(vref)
 let vt = v(vref)
 let idd = -i(vsupply)
 
-let in_band = (abs(vt[0] - vref_nominal) lt 0.1*vref_nominal) & (abs(vt[127] - vref_nominal) lt 0.1*vref_nominal) & (abs($vref_64 - vt[64]) lt 1e-4)
+* every code must sit on the operating branch: a sweep point can drop to the start-up trip
+let in_band = (vecmin(vt) gt 0.9*vref_nominal) & (vecmax(vt) lt 1.1*vref_nominal) & (abs($vref_64 - vt[64]) lt 1e-4)
 if in_band
   let steps = vt[1,127] - vt[0,126]
   let range_low_pct = 100*(vt[0] - vt[64])/vref_nominal
