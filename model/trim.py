@@ -5,7 +5,7 @@ A code c = 8 m + f takes the fine tap f on the A string and the coarse tap m on 
 (bandgap.strings), and raising the code raises VREF by about one step. The tester, at 27 C and
 1.8 V, follows the procedure of the transistor bench:
 
-1. reads VREF at the reset code 64, and at 63 and 65 for the step, (VREF(65) - VREF(63)) / 2;
+1. reads VREF at the reset code 64, and at 60 and 68 for the step, (VREF(68) - VREF(60)) / 8;
 2. sets code = 64 + round((target - VREF(64)) / step), clipped to 0 and 127;
 3. moves one code at a time toward the target (up while VREF is below it, down while above)
    as long as that lowers |VREF - target|, and never past 0 or 127.
@@ -23,6 +23,8 @@ from . import bandgap
 
 CODES = np.arange(bandgap.CODES)
 RESET = bandgap.RESET
+# the step is read from the codes this far either side of the reset code
+STEP_SPAN = 4
 TRIM_TEMP = 27.0
 
 
@@ -59,14 +61,14 @@ def procedure(table, target, reset=RESET):
     """The tester's search on each part's row of VREF at codes 0 to 127 (table, V; target, V).
 
     Returns the codes it leaves the parts at and those of its first setting (step 2). Only the
-    codes the tester would read are looked at: 63, 64, 65, the first setting and each move.
+    codes the tester would read are looked at: 60, 64, 68, the first setting and each move.
     """
     table = np.atleast_2d(np.asarray(table, dtype=float))
     last = table.shape[1] - 1
     rows = np.arange(table.shape[0])
-    step = (table[:, reset + 1] - table[:, reset - 1]) / 2
+    step = (table[:, reset + STEP_SPAN] - table[:, reset - STEP_SPAN]) / (2 * STEP_SPAN)
     if np.any(step <= 0):
-        raise ValueError("a part's VREF does not rise from code 63 to 65, so the step can't be estimated")
+        raise ValueError("a part's VREF does not rise from code 60 to 68, so the step can't be estimated")
     first = np.clip(reset + np.round((target - table[:, reset]) / step).astype(int), 0, last)
     code = first.copy()
     while True:
