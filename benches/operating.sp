@@ -19,9 +19,13 @@ Xload vref iptat 0 next_stage
 .control
 save v(vref) v(xdut.xopen.sa) v(xdut.xopen.sb) i(v.xload.viptat) i(vsupply)
 
-* VREF is within 0.01% of its DC value only 200 to 270 us after the ramp, because the tail
-* bias comes through a 4 kHz low-pass, so the figures are read 480 us after it
+* made before any analysis, in the const plot, so the transient's plot sees the DC value too
+let vref_dc = 0
+
+* VREF is within 0.01% of its DC value only 200 to 300 us after the ramp (settle_0p01_us),
+* because the tail bias comes through a 4 kHz low-pass, so the figures are read 480 us after it
 tran 100n 500u
+set tran_plot = $curplot
 meas tran vref_final avg v(vref) from=490u to=500u
 meas tran iptat_a avg i(v.xload.viptat) from=490u to=500u
 meas tran idd_a avg i(vsupply) from=490u to=500u
@@ -52,8 +56,30 @@ echo "vref_dc = $&vref_dc"
 if $transient_valid and (abs(vref_dc - vref_nominal) lt 0.1*vref_nominal)
   let settled_pct = 100*($vref_transient - vref_dc)/vref_dc
   echo "settled_pct = $&settled_pct"
+
+  * settling after the ramp, from the last sample outside each band to the next one
+  setplot $tran_plot
+  let error = abs(v(vref) - vref_dc)/vref_dc
+  let points = length(error)
+  let index = vector(points)
+  let band = 1e-3
+  let last = vecmax((error gt band)*index)
+  if last lt points - 1
+    let settle_0p1_us = 1e6*(time[last] + (time[last + 1] - time[last])*(error[last] - band)/(error[last] - error[last + 1]) - 10e-6)
+    echo "settle_0p1_us = $&settle_0p1_us"
+  else
+    echo "operating: vref is not within 0.1% of its DC value at the end of the run"
+  end
+  let band = 1e-4
+  let last = vecmax((error gt band)*index)
+  if last lt points - 1
+    let settle_0p01_us = 1e6*(time[last] + (time[last + 1] - time[last])*(error[last] - band)/(error[last] - error[last + 1]) - 10e-6)
+    echo "settle_0p01_us = $&settle_0p01_us"
+  else
+    echo "operating: vref is not within 0.01% of its DC value at the end of the run"
+  end
 else
-  echo "operating: the transient or the operating point is off the operating branch, settled_pct withheld"
+  echo "operating: the transient or the operating point is off the operating branch, settled_pct and settling withheld"
 end
 .endc
 .end
