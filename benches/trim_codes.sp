@@ -4,7 +4,8 @@
 .csparam vref_nominal = {vref_nominal}
 .include load.sp
 
-Vsupply supply 0 {vdd}
+* DC analyses see {vdd}; a code read again starts from the ramp
+Vsupply supply 0 dc {vdd} pwl(0 0 10u {vdd})
 Rsupply supply vdd 10
 Ren vdd en 1k
 
@@ -31,11 +32,34 @@ op
 let vref_op = v(vref)
 set vref_64 = "$&vref_op"
 dc vcode 0.25 127.25 1
-wrdata trim_codes.txt v(vref)
 let vt = v(vref)
 let idd = -i(vsupply)
 
-let in_band = (abs(vt[0] - vref_nominal) lt 0.1*vref_nominal) & (abs(vt[127] - vref_nominal) lt 0.1*vref_nominal) & (abs($vref_64 - vt[64]) lt 1e-4)
+* Where Newton fails from the code before, ngspice solves the point from scratch, and at ss and
+* -40 C that can land on the start-up trip (VREF near 0.8 V). Such a code is read again 490 us
+* after a supply ramp, as the operating bench reads it.
+set sweep = $curplot
+let code_index = 0
+while code_index lt 128
+  if abs(vt[code_index] - vref_nominal) gt 0.1*vref_nominal
+    let retry = code_index + 0.25
+    alter vcode dc = $&retry
+    tran 100n 500u
+    meas tran vref_retry avg v(vref) from=490u to=500u
+    meas tran idd_retry avg i(vsupply) from=490u to=500u
+    let idd_drawn = -idd_retry
+    set vref_retry = "$&vref_retry"
+    set idd_drawn = "$&idd_drawn"
+    setplot $sweep
+    let vt[code_index] = $vref_retry
+    let idd[code_index] = $idd_drawn
+    echo "trim_codes: code $&code_index read again after a supply ramp"
+  end
+  let code_index = code_index + 1
+end
+wrdata trim_codes.txt vt
+
+let in_band = (vecmin(vt) gt 0.9*vref_nominal) & (vecmax(vt) lt 1.1*vref_nominal) & (abs($vref_64 - vt[64]) lt 1e-4)
 if in_band
   let steps = vt[1,127] - vt[0,126]
   let range_low_pct = 100*(vt[0] - vt[64])/vref_nominal
