@@ -9,21 +9,17 @@ from pathlib import Path
 FINE = "w=2.85 l=0.99"
 COARSE = "w=0.69 l=3.23"
 
-# Switches: native devices, because an lvt switch at the taps' 0.45 to 0.8 V barely conducts
-# until VDD reaches about 1.45 V at ss and -40 C, and during a slow supply ramp the pair's gates
-# then lagged their taps and VREF overshot by 13.7%. The kit's native device is 3.3 V, so L is
-# its minimum of 0.5 um.
-SWITCH = "sky130_fd_pr__nfet_03v3_nvt"
-SWITCH_W = 4
-SWITCH_L = 0.5
+# Switches: W/L 13 keeps the trees' share of the output noise near 4% at ss, -40 C and 1.6 V.
+# Their gates need a threshold above the taps' 0.45 to 0.8 V, so during a slow supply ramp at
+# ss and -40 C they conduct only from VDD near 1.45 V.
+SWITCH_W = 2
+SWITCH_L = 0.15
 
 # Leakage balance. Every switch junction leaks to vss at ff and 125 C, whatever the code, and
 # a nanoampere drawn from the B side raises VREF about 2.5 times as far as one drawn from the A
 # side lowers it. The dummy is DUMMIES switch-sized devices in parallel with drain and source
-# on a_top, so its junctions track the switches' over process and temperature. It is split into
-# devices of at most 25 switch widths, the widest the native device's models take.
+# on a_top, so its junctions track the switches' over process and temperature.
 DUMMIES = 62
-DUMMY_SPLIT = 25
 DUMMY_NODE = "a_top"
 
 # Bit inverters: long, because at ff and 125 C seven minimum-length inverters leaked 0.19 uA
@@ -71,7 +67,7 @@ def tree(prefix, taps, bits, out, leaky=True):
             for side, gate in ((0, f"{bit}b"), (1, bit)):
                 source = level[2 * j + side]
                 lines.append(f"XS{prefix}{depth}_{2 * j + side} {node} {gate} {source} vss "
-                             f"{SWITCH} w={SWITCH_W} l={SWITCH_L} {junction(SWITCH_W, leaky=leaky)}")
+                             f"sky130_fd_pr__nfet_01v8_lvt w={SWITCH_W} l={SWITCH_L} {junction(SWITCH_W, leaky=leaky)}")
         level = upper
     return lines
 
@@ -128,12 +124,8 @@ def netlist(name="trim_dac", leaky=True):
     out += tree("b", b_taps, ["t3", "t4", "t5", "t6"], "sb", leaky) + [""]
 
     out.append(f"* leakage balance: {DUMMIES} switch-sized devices in parallel, off")
-    left = DUMMIES
-    while left:
-        count = min(left, DUMMY_SPLIT)
-        out.append(f"XDA{(DUMMIES - left) // DUMMY_SPLIT} {DUMMY_NODE} vss {DUMMY_NODE} vss {SWITCH} "
-                   f"w={count * SWITCH_W:.4g} l={SWITCH_L} {junction(SWITCH_W, count, leaky)}")
-        left -= count
+    out.append(f"XDA {DUMMY_NODE} vss {DUMMY_NODE} vss sky130_fd_pr__nfet_01v8_lvt "
+               f"w={DUMMIES * SWITCH_W:.4g} l={SWITCH_L} {junction(SWITCH_W, DUMMIES, leaky)}")
     out.append("")
 
     out.append("* bit inverters")

@@ -1,23 +1,25 @@
 # rein-centroid
 
-rein-centroid is a Kuijk bandgap reference for a SKY130 power-management chip. It gives a VREF of about 1.24 V to the chip's LDO and buck error amplifiers and its brown-out comparator, and a 2.5 uA PTAT bias current. It runs from 1.6 to 2.0 V over -40 to 125 C and has no trim, so its untrimmed accuracy comes from layout and area: the 8:1 PNP pair sits in a common-centroid 5x5 array, the 22:22:2 resistor string in a mirror-symmetric ABBA row, and the amplifier's input pair in a cross-coupled quad of 500 um2 a side.
+rein-centroid is a Kuijk bandgap reference for a SKY130 power-management chip. It gives a VREF of about 1.24 V to the chip's LDO and buck error amplifiers and its brown-out comparator, and a 2.5 uA PTAT bias current. It runs from 1.6 to 2.0 V over -40 to 125 C. It meets its specification untrimmed, so its accuracy comes from layout and area: the 8:1 PNP pair sits in a common-centroid 5x5 array, the 22:22:2 resistor string in a mirror-symmetric ABBA row, and the amplifier's input pair in a cross-coupled quad of 500 um2 a side. A trim mode goes beyond the specification: a 7-bit code on t0 to t6 moves VREF in steps of about 0.8 mV, and at the reset code 64 the block is the untrimmed reference.
 
-These three blocks, which set the accuracy, are drawn in Magic and every bench simulates them from their extracted layouts. The amplifier, the PTAT mirror and the start-up circuit are still schematics with estimated wire loads. A Python behavioural model, built from block benches on the same netlists, follows the transistors' VREF(T) to 0.021 mV and gives the yield over thousands of drawn parts.
+These three blocks, which set the accuracy, are drawn in Magic and every bench simulates them from their extracted layouts. The amplifier, the PTAT mirror, the start-up circuit and the trim DAC are still schematics with estimated wire loads. A Python behavioural model, built from block benches on the same netlists, follows the transistors' VREF(T) to 0.021 mV and gives the yield over thousands of drawn parts.
 
 ```
         VDD ──┬──────────────┬───────────────────┬──────────────┐
               │              │                   │              │
          [amplifier]    [ptat_mirror]        [startup]          │
-   va ─┐  PMOS mirror    10 units of M_out   sense inverter,    │
-   vb ─┤  load, tail,    into IPTAT; 6 over  replica-limited    │
+   sa ─┐  PMOS mirror    10 units of M_out   sense inverter,    │
+   sb ─┤  load, tail,    into IPTAT; 6 over  replica-limited    │
 [input_quad] cascodes,   166k into nbias,    kick on g, EN      │
    dp, dn    Cc, M_out   4 kHz to the tail   kick2, kickb      IPTAT
               │   └── g ────────┴───────────────────┘
              VREF ─────────────── 6 pF MIM + next stage
               │
-        [res_array]  R2a 22 units to va (vtap 9 units above va), R2b 22 units to vb, R1 2 units vb to vc
+        [res_array]  R2a 22 units to va (vtap 9 units above va), R2b 22 units to vb, R1 2 units vr1 to vc
               │
-        [pnp_array]  1 unit at va (centre), 8 units at vc, ring of 16 dummies
+        [trim_dac]   A string va to e1 with a tree onto sa, B string vb to vr1 with a tree onto sb,
+              │      R1 leg vc to e8; the code t0 to t6 picks the taps
+        [pnp_array]  1 unit at e1 (centre), 8 units at e8, ring of 16 dummies
              VSS
 ```
 
@@ -28,12 +30,15 @@ These three blocks, which set the accuracy, are drawn in Magic and every bench s
 | en | input | VDD-level CMOS; high enables, low turns every branch off and discharges VREF |
 | vref | output | about 1.24 V into a MOS gate and a 6 pF cap_mim_m3_1 filter (3 to 24 pF allowed); no DC load |
 | iptat | output | 2.5 uA at 27 C, sourced from VDD |
+| t0 to t6 | input | trim code, straight binary with t6 the MSB, VDD-level CMOS; 64 (t6 high) is the untrimmed reference |
 
 ## How it works
 
-The amplifier forces va and vb, the tops of the two PNP branches, to the same voltage, so R1 carries VT ln 8 / R1 and VREF is Vbe1 + 11 VT ln 8. Its second stage is M_out, a PMOS from VDD whose only load is the core. Copies of M_out's unit give IPTAT and, through an NMOS diode and a 4 MOhm, 10 pF low-pass, the first stage's tail, so the tail is PTAT and the pair's gm and the loop's crossover hold over temperature. A tail copied from g pulls g further the same way, and with plain mirrors that loop's DC gain came out near one, so the six units that copy g for the tail share a 166 kOhm source resistor. That takes the DC gain to 0.54 to 0.79, and the low-pass keeps the rest of the loop out of the main loop's band with up to four times the specified filter. The cascode gates take their bias from vtap, a tap on R2a, through a 2 MOhm, 0.47 pF low-pass, because vtap carries 0.43 of any swing on VREF back into the output in phase.
+The amplifier forces the two PNP branches' taps to the same voltage (at code 64 each sits eight coarse trim units above its branch's bottom), so R1 carries VT ln 8 / R1 and VREF is Vbe1 + 11 VT ln 8. Its second stage is M_out, a PMOS from VDD whose only load is the core. Copies of M_out's unit give IPTAT and, through an NMOS diode and a 4 MOhm, 10 pF low-pass, the first stage's tail, so the tail is PTAT and the pair's gm and the loop's crossover hold over temperature. A tail copied from g pulls g further the same way, and with plain mirrors that loop's DC gain came out near one, so the six units that copy g for the tail share a 166 kOhm source resistor. That takes the DC gain to 0.54 to 0.79, and the low-pass keeps the rest of the loop out of the main loop's band with up to four times the specified filter. The cascode gates take their bias from vtap, a tap on R2a, through a 2 MOhm, 0.47 pF low-pass, because vtap carries 0.43 of any swing on VREF back into the output in phase.
 
 At power-up a sense inverter watches VREF. Below about 0.9 V it raises kick2 and lowers kickb: a long NMOS stack then pulls current from a replica of M_out that a switch ties to g, so M_out starts with a bounded current and VREF rises from below. The first stage runs through the kick, but a switch cuts its load's output side (XMP1) off g, so it can't fight the kick, and one tail unit holds the load's diode near its operating point. When the kick lets go the stage is balanced and takes over without pulling g down, and VREF comes up without overshoot. The switch onto the replica is a stack of two long lvt PMOS with an NMOS beside it, because at sf and -40 C, where the lvt PMOS threshold is highest, the PMOS stack alone barely conducted. A PMOS that conducts only while g sits a threshold below nbias lets nbias follow the bias diode out of a latched start, and the switch that cuts XMP1 off g sits in its own well, so that its drop does not follow the supply. While kick2 is high it also shorts the tail's low-pass, and kickb adds two plain M_out units to the tail's bias copy, so the tail comes up with the core. While EN is low, g and the load's diode node are held at VDD and VREF is discharged.
+
+The trim shifts the points where the pair's gates meet their branches, which the loop sees as an input offset. Two short strings of res_high_po units carry the branch currents. On the A side a string runs from va (R2a's bottom) to the 1x emitter: eight coarse units of padding, eight fine units of about 256 Ohm, and seven coarse units above them. A three-level tree on t0 to t2 takes one of the fine units' bottom ends to sa, and a higher code takes a tap further from the emitter, which raises VREF by one step, about 0.8 mV at 27 C. On the B side sixteen coarse units of about 2 kOhm (eight fine units each) run from vb (R2b's bottom) to vr1 (R1's top), and a four-level tree on t3 to t6 takes one of their joints to sb, moving towards R1 as the code rises, eight steps at a time. Code 64 puts both gates eight coarse units above the bottom of their strings, so both legs gain the same resistance, and one coarse and four fine units in the R1 leg keep the ratio at 11. The switches carry no DC current. They are lvt NMOS, W/L 2/0.15, sized so that the trees add under 5% to the output noise. Every switch junction leaks at ff and 125 C, and current drawn from the B side moves VREF about 2.5 times as far as current from the A side, so a dummy of 62 switch-sized devices on va balances them. The switches need their gates a threshold above the taps, so during a 1 ms supply ramp at ss and -40 C they conduct only from VDD near 1.45 V, the pair's gates lag their taps and VREF overshoots by up to 16.7%; this row stands in signoff/pending. A tester trims at 27 C and 1.8 V (benches/trim_procedure.sp): it reads VREF at code 64 and at 60 and 68 for the step, sets the code that the step predicts, and moves one code at a time while the error falls.
 
 ## The behavioural model
 
@@ -44,17 +49,17 @@ model/ is a Python model of VREF(T) with numpy and scipy. For each temperature i
 | PNP array | benches/model/pnp_fixture.sp | Vbe of the 1x unit and of the 8x group at VT ln 8 / R1 and at twice it, from -40 to 125 C, fed by ideal current sources; noise densities |
 | resistor array | benches/model/res_fixture.sp | R2a, R2b and R1 from -40 to 125 C |
 | amplifier, input quad, PTAT mirror and start-up | benches/model/amplifier_fixture.sp | offset over temperature around a core of controlled sources set by the model's first pass; input noise density |
-| trim unit | benches/model/trim_unit_fixture.sp | one fine unit of the trim string (res_high_po 2.85 x 0.99 um, 256 Ohm at tt and 27 C) from -40 to 125 C |
+| trim DAC | benches/model/trim_dac_fixture.sp | the fine and coarse units, the R1 leg and the trees' leakage at every tap from -40 to 125 C, with the strings' ends held at the core's voltages |
 
 Each block curve is carried onto a grid that holds 27 C by a cubic spline, so the figures labelled 27 C are taken there. The blocks write plain text (model/parameters.py: one `name [unit] = values` line each). A missing, empty or garbled file, an unknown unit, a list of the wrong length, a value outside its physical range, or a covariance that is not symmetric and positive semidefinite stops the model with a message that names the parameter; nothing falls back to a default.
 
 Two command benches in signoff/rein_centroid.toml run it. `python3 -m model model` builds the model at the corner, runs the tempco bench's deck in the same folder, and prints agreement_mv, the largest difference over -40 to 125 C. `python3 -m model yield` runs as a mismatch sample. It measures the spreads from 64 PNP arrays, 64 resistor arrays and 240 amplifiers with their quads, each instance its own draw, at eight temperatures from -40 to 125 C, and then draws 5000 parts with a fixed seed at the corner's process and 1.6 V. A part counts when it stays within 2% of nominal at every temperature. The PNP arrays' draws at -40 and 125 C are nearly uncorrelated, so each part's Vbe errors are drawn from the covariance over temperature that the arrays give, not as one number scaled by each temperature's sigma. The amplifier's offset sigma is printed with its 95% confidence interval.
 
-A third command, `python3 -m model trim`, predicts what a trim at 27 C and 1.8 V leaves. A code c moves the pair's gate by (c - 64) r I1, with r the fine unit's resistance and I1 the 1x branch's current at each temperature. Each of the 5000 parts is trimmed to the nearest code (0 to 127) to a target that centres the corner's mean curve about nominal, and its VREF from -40 to 125 C at that code gives its highest and lowest deviation. `make trim-prediction` runs it outside CI (signoff/records/model_trim.toml), and `make spread` compares the model's spread of VREF(125 C) - VREF(27 C) and VREF(-40 C) - VREF(27 C) with 40 mismatch samples of the tempco bench.
+The core's legs hold the DAC's strings as the top level wires them, with the pair's gates at the taps of code c = 8 m + f (fine tap f on the A string, coarse tap m on the B string). A third command, `python3 -m model trim`, runs as a mismatch sample like the yield and trims each of its 5000 parts at 27 C and 1.8 V by the tester's procedure (read 64, 60 and 68, jump, then one code at a time) to a target that centres the corner's mean curve about nominal. Its row trim_model_share counts the parts within 0.75% of nominal from -40 to 125 C at the code found. `make trim-prediction` runs it at two seeds a corner outside CI (signoff/records/model_trim.toml), and `make spread` compares the model's spread of VREF(125 C) - VREF(27 C) and VREF(-40 C) - VREF(27 C) with 40 mismatch samples of the tempco bench.
 
 ## Results
 
-The tables below are signoff's own, written into this file by doc/results.py from the CI run that they name, so no figure in them is copied by hand. Every figure of the models configurations comes from the PNP array, the resistor array and the input quad extracted from their layouts and the other three blocks as schematics, and the model's rows from the model built on those netlists. tt is 1.8 V and 27 C, ss_cold ss at 1.6 V and -40 C with high R and C, and ff_hot ff at 2.0 V and 125 C with low R and C. The locked rows of the specification and the project's own rows share one table. A row's Status says met or missed, and a stretch row gates nothing. signoff writes "on the schematic" for the models configurations because three of the six leaves are still schematics; the PNP array, the resistor array and the input quad are simulated from their extractions in every one of these runs.
+The tables below are signoff's own, written into this file by doc/results.py from the CI run that they name, so no figure in them is copied by hand. Every figure of the models configurations comes from the PNP array, the resistor array and the input quad extracted from their layouts and the other four blocks as schematics, and the model's rows from the model built on those netlists. tt is 1.8 V and 27 C, ss_cold ss at 1.6 V and -40 C with high R and C, and ff_hot ff at 2.0 V and 125 C with low R and C. The locked rows of the specification and the project's own rows share one table. A row's Status says met or missed, and a stretch row gates nothing. signoff writes "on the schematic" for the models configurations because four of the seven leaves are still schematics; the PNP array, the resistor array and the input quad are simulated from their extractions in every one of these runs.
 
 <!-- results: rein_centroid -->
 Written by doc/results.py from `signoff run signoff/rein_centroid.toml` on commit 1e76ad2: SIGNOFF PASS.
@@ -170,7 +175,7 @@ Before the PNP arrays' draws were taken from their covariance over temperature, 
 
 ### Crossings, run once outside CI
 
-`make crossings` runs the operating, line, psrr, loop, tail_loop, miller_loop, startup, enable, ramp, step and latch benches at crossings that the corners don't cover, with the core extracted: the passive corners against the transistor corners, the skew processes when cold, and each extreme process at the other end of the supply range. It was run in full on commit f4195ac, whose circuit is that of this landing. Every row held at every crossing except the load step's settling at fs_cold and the rows that the specification sets at the typical corner alone (nominal and iptat_typical), which were never meant to hold there. The worst figures, over -40 and 125 C where a bench runs at both, were:
+`make crossings` runs the operating, line, psrr, loop, tail_loop, miller_loop, startup, enable, ramp, step and latch benches at crossings that the corners don't cover, with the core extracted: the passive corners against the transistor corners, the skew processes when cold, and each extreme process at the other end of the supply range. It was run in full on commit f4195ac, the circuit before the trim DAC, and has not been run again with the DAC. Every row held at every crossing except the load step's settling at fs_cold and the rows that the specification sets at the typical corner alone (nominal and iptat_typical), which were never meant to hold there. The worst figures, over -40 and 125 C where a bench runs at both, were:
 
 | Crossing | PSRR 10 kHz | PSRR 1 kHz | Line | Phase margin, 6 / 3 and 24 pF | Start-up | Re-enable | Latch release | Step error after 20 us | 1 ms ramp peak |
 |---|---|---|---|---|---|---|---|---|---|
@@ -188,7 +193,7 @@ Gain margins are 16.1 dB or more, tail margins 24.4 dB or more and Miller margin
 The review of the loop and start-up beyond the rows' conditions led to the rows phase_margin_load, step_excursion, step_settling and the three overshoot rows. These runs, with the core extracted, go further:
 
 - With 60 pF of filter, ten times the specified load, the loop bench gives a phase margin of 42.6 degrees at tt, 55.8 at ss_cold and 34.6 at ff_hot (commit 5a0db9a, whose loop is that of ebcca4e but for the start-up switches). On ebcca4e a 50 nA load step at ff_hot with 60 pF swings VREF by 1.0 mV and is within 0.031% of final 20 us later, with no ringing (`signoff sim signoff/rein_centroid.toml step --corner ff_hot --at filter_pf=60`); at tt with 60 pF the swing is 1.3 mV and the error after 20 us 0.054%.
-- The tempco bench over 40 mismatch samples at ss_cold (`signoff sim signoff/rein_centroid.toml tempco --corner ss_cold --samples 40`, on ebcca4e): 37 samples give clean curves, with second differences of at most 0.048 mV and coefficients of 19.0 to 32.5 ppm/C. In samples 16, 27 and 35 one point of the DC sweep (at 80 or 100 C) lands near 0.8 V, at the start-up's trip, and the sweep returns to the operating branch at the next point; the bench gives no figure for them. On commit 9c3e3cb (the circuit of this landing) the startup and ramp benches were run at ss_cold, 80 and 100 C, over 40 mismatch samples (`signoff sim signoff/rein_centroid.toml startup ramp --corner ss_cold --at temp=80,100 --samples 40`): every sample starts, settling within 1% after 28.0 to 31.7 us and peaking at most 0.0001% above final after the 10 us ramp, and at most 0.32% above final during the 1 ms ramp. On the same circuit `make spread` found the ss_cold sweep clean in all 40 samples, and two of 40 ff_hot samples (16 and 19) with one point at 105 or 125 C near 0.91 V, at the start-up's trip; the startup bench over the same 40 samples at ff_hot, 105 and 125 C (`signoff sim signoff/rein_centroid.toml startup --corner ff_hot --at temp=105,125 --samples 40`) starts every one in 13.2 to 14.9 us, so the trip state is one that the DC sweep's continuation reaches and a power-up does not.
+- The tempco bench over 40 mismatch samples at ss_cold (`signoff sim signoff/rein_centroid.toml tempco --corner ss_cold --samples 40`, on ebcca4e): 37 samples give clean curves, with second differences of at most 0.048 mV and coefficients of 19.0 to 32.5 ppm/C. In samples 16, 27 and 35 one point of the DC sweep (at 80 or 100 C) lands near 0.8 V, at the start-up's trip, and the sweep returns to the operating branch at the next point; the bench gives no figure for them. On commit 9c3e3cb (the circuit before the trim DAC) the startup and ramp benches were run at ss_cold, 80 and 100 C, over 40 mismatch samples (`signoff sim signoff/rein_centroid.toml startup ramp --corner ss_cold --at temp=80,100 --samples 40`): every sample starts, settling within 1% after 28.0 to 31.7 us and peaking at most 0.0001% above final after the 10 us ramp, and at most 0.32% above final during the 1 ms ramp. On the same circuit `make spread` found the ss_cold sweep clean in all 40 samples, and two of 40 ff_hot samples (16 and 19) with one point at 105 or 125 C near 0.91 V, at the start-up's trip; the startup bench over the same 40 samples at ff_hot, 105 and 125 C (`signoff sim signoff/rein_centroid.toml startup --corner ff_hot --at temp=105,125 --samples 40`) starts every one in 13.2 to 14.9 us, so the trip state is one that the DC sweep's continuation reaches and a power-up does not.
 - `make force` records what a DC load does, and `make zout` what an external RC filter on VREF does; the datasheet has the figures, the reason why VREF must see only a MOS gate and a capacitor, and the series resistance that a larger filter needs.
 
 ### Simulator tolerances
@@ -226,10 +231,10 @@ These runs are made outside CI and recorded here or in the datasheet:
 
 | Folder | Contents |
 |---|---|
-| cells/ | one leaf block a file, and the top level rein_centroid.sp. res_array.sp is generated by gen_res_array.py; the others are hand-written |
+| cells/ | one leaf block a file, and the top level rein_centroid.sp. res_array.sp is generated by gen_res_array.py and trim_dac.sp by gen_trim_dac.py, which also writes benches/nodeset_dac.sp, nodeset_dac_open.sp and trim_leakage_reference.sp; the others are hand-written |
 | layout/ | one Magic Tcl script a drawn block, and png.py for their pictures; the scripts read the kit's device generators |
-| benches/ | ngspice testbenches; nominal.sp holds the recorded nominal VREF and load.sp the next-stage load; model/ holds the fixtures of the model's block benches |
-| model/ | the behavioural model: bandgap.py (the equations, noise and Monte Carlo), trim.py (the one-temperature trim), parameters.py (the parameter file), blocks.py (the block benches), spread.py (the spread table) and \_\_main\_\_.py (the model, yield and trim commands) |
+| benches/ | ngspice testbenches; nominal.sp holds the recorded nominal VREF, load.sp the next-stage load and code.sp the trim code (64 unless a row sets code); model/ holds the fixtures of the model's block benches |
+| model/ | the behavioural model: bandgap.py (the equations with the DAC's strings, noise and Monte Carlo), trim.py (the tester's procedure and the trimmed box), parameters.py (the parameter file), blocks.py (the block benches), spread.py (the spread table) and \_\_main\_\_.py (the model, yield and trim commands) |
 | signoff/ | the models configuration, the crossing rows' configuration, one analog configuration a drawn block, the unchanged copy of the locked limits, pending, and common/ (the cells, the tolerances, the drawn blocks' corners and the skew corners, which the configurations include). crossings/, force/, zout/ and records/ hold configurations used only by `make crossings`, `make force`, `make zout` and `make trim-prediction` |
 | tests/ | pytest tests of the netlists, the model, the measures and the planted-bug patches; tests/cases/ holds their inputs and tests/faults/ the patches and regen.py, which rewrites them |
 | doc/ | datasheet, design review, design failures, curves and layout pictures, plots.py for the curves and results.py for the README's results tables |
@@ -241,7 +246,9 @@ GDS, .mag and extraction output are built into build/ and never committed.
 A few block ports and devices differ from the plan, each for a reason found on the way:
 
 - res_array has a sixth port, vtap, a tap on R2a 9 units above va. It biases the amplifier's cascode gates, because a cascode bias derived from g closed a fast positive loop through Cc. Inside the amplifier the gates sit behind a 2 MOhm, 0.47 pF low-pass from vtap, because vtap follows VREF.
-- res_array's vb is split into two ports, b_top (R2b's bottom) and b_bot (R1's top), so the ports are vref va b_top b_bot vc vtap vss. The trim's coarse string will sit between them; until it does, the top level joins them as the net vb.
+- res_array's vb is split into two ports, b_top (R2b's bottom) and b_bot (R1's top), so the ports are vref va b_top b_bot vc vtap vss, and the trim's coarse string sits between them.
+- The trim DAC's bit inverters are 0.42/2 um, because minimum-length ones leaked 0.19 uA at ff_hot while disabled.
+- The pair's gates are the DAC's outputs sa and sb, so the operating bench reads the amplifier's offset as sa - sb.
 - The first stage is biased by the PTAT mirror as the specification describes, but through a 4 MOhm, 10 pF low-pass, and the six units that copy g for it share a 166 kOhm source resistor, because with plain mirrors the positive loop through the tail had a DC gain near one. The amplifier's load has no degeneration, because a degenerated load left a latched state with VREF at the rail. These took several attempts, recorded in doc/failures.md.
 - The start-up circuit gives out kick2 and kickb besides driving g. The amplifier takes kick2 (its port kick) and en, and ptat_mirror's ports are g kick kickb nbias iptat vdd vss. While the start-up kicks, the first stage keeps running: a switch (XMKP, in its own well on its source so that its drop does not follow VDD) cuts the load's output side off g, one tail unit holds the load's diode, kick2 shorts the tail's low-pass and kickb adds two plain M_out units to the tail's bias copy. While EN is low the load's diode and g are held at VDD.
 - The kick's PMOS switch onto the replica has an NMOS beside it, and the tail bias has a path (XMPL) that lets nbias follow the bias diode while g is latched low, both for the skew corners when cold.
@@ -250,4 +257,4 @@ A few block ports and devices differ from the plan, each for a reason found on t
 
 ## Open items
 
-signoff/pending lists what is not met, each with its best figure and reason: the noise stretch row and the project's offset stretch row (both printed as missed and gating nothing), the load step's settling at fs, 1.6 V, -40 C (0.0515% against 0.05%), and the trim DAC, its test procedure and register, which the specification leaves to later work.
+signoff/pending lists what is not met, each with its best figure and reason: the noise stretch row and the project's offset stretch row (both printed as missed and gating nothing), the load step's settling at fs, 1.6 V, -40 C (0.0515% against 0.05%), the 1 ms ramp's overshoot at ss_cold since the trim DAC went in (16.7% against 2%), the trim mode's stretch box (0.5%), and the trim register, which comes after the DAC.

@@ -228,15 +228,16 @@ With the DAC wired in at code 64, the tempco bench's VREF(T) sweep at tt gave no
 
 The first switches were W = 1.5 um (W/L 10). The noise bench gave 412.1 uVrms at ss_cold against 393.7 before the DAC (+4.7%, within the 5% that the trees may add, but with little room), and the junctions moved VREF at ff_hot by +3.3 to +3.5 mV at codes 0, 64 and 127 against a copy without junctions, about three and a half steps. At W = 2 um (W/L 13) the output noise is 408.0 / 430.5 / 472.2 uVrms at ss_cold / tt / ff_hot, +3.7 / +2.3 / +3.0% against 393.7 / 421.0 / 458.3 uVrms before the DAC (W = 3 um gave 405.8 at ss_cold, so the trees' share scales as 1/W and the strings' alone is about 1%). The leakage is balanced by one dummy of 62 switch-sized devices in parallel on va, sized from the injection sensitivities at ff_hot (-1.46 mV/nA on the A side, +3.4 to +3.8 mV/nA on the B side): VREF then moves by -68, +111 and +127 uV at codes 0, 64 and 127, 0.08 to 0.11 of a step.
 
-### Slow supply ramp with lvt switches
+### Slow supply ramp with lvt switches (not mended)
 
-The first whole run with the DAC (W = 2 um lvt switches) missed the 1 ms ramp's overshoot at ss_cold: VREF peaked at 1.409 V, 13.7% above its final value, 0.9 ms into the ramp. The taps sit at 0.77 V at -40 C, and an lvt NMOS with its body on vss needs about 0.7 V of gate above that, so the switches barely conducted until VDD reached about 1.45 V. While VDD rose from 1.0 to 1.45 V the pair's gates lagged their taps by up to 0.14 V, the loop regulated gates that no longer followed VREF, and M_out drove VREF up. The 10 us ramp of the startup bench passes too quickly to show it. Three attempts, each run on the ramp bench at ss_cold and codes 0, 64 and 127:
+The first whole run with the DAC (W = 2 um lvt switches) missed the 1 ms ramp's overshoot at ss_cold: VREF peaked at 1.409 V, 13.7% above its final value, 0.9 ms into the ramp (10.6% at code 127, 16.7% at code 0). The taps sit at 0.77 V at -40 C, and an lvt NMOS with its body on vss needs about 0.7 V of gate above that, so the switches barely conducted until VDD reached about 1.45 V. While VDD rose from 1.0 to 1.45 V the pair's gates lagged their taps by up to 0.14 V, the loop regulated gates that no longer followed VREF, and M_out drove VREF up with the supply. The 10 us ramp of the startup bench passes too quickly to show it. Attempts, each run on the ramp bench at ss_cold and codes 0, 64 and 127:
 
-1. lvt switches, W/L 13, body on vss: 13.7% at code 64.
-2. lvt switches with their bodies on the bottom of their own string (e1 or vr1), as an isolated well would give, to take away the body effect: 4.4 to 9.1%.
-3. The kit's native device, nfet_03v3_nvt, W = 4 um and L = 0.5 um (its shortest), body on vss: 0.57 to 0.77%, against 0.68% before the DAC (kept).
+1. lvt NMOS switches, W/L 13, body on vss: 10.6 to 16.7%.
+2. lvt NMOS switches with their bodies on the bottom of their own string (e1 or vr1), as an isolated well would give, to take away the body effect: 4.4 to 9.1%.
+3. The kit's native NMOS, nfet_03v3_nvt, W/L 4/0.5 (its shortest L): 0.57 to 0.77%, against 0.68% before the DAC. The whole run on it then missed supply rejection at ss_cold (35.4 dB at 10 kHz, 54.9 dB at 1 kHz, 34.7 dB hot), because the on switches' larger gates, at VDD, couple the ripple into the taps; the offset sigma rose to 0.47 mV and the code sweep stepped down by 1.3 mV at ff_hot and 125 C, because a native switch with its gate at 0 V and its source at 0.45 V is not fully off.
+4. lvt PMOS switches (W/L 4/0.35) in one n-well on va, on with the gate at 0 V and so on at any VDD: 0.67 to 0.87%. Supply rejection at ss_cold fell to 32.7 dB, because each off switch's gate, at VDD, couples the ripple through its oxide into the well on va.
 
-The plan asked for lvt switches at L = 0.15 um because a plain nfet_01v8 barely passes 0.78 V at ss, -40 C and 1.6 V. The native device passes it with room at any VDD above about 1.1 V. Its junctions leak less than the lvt's: without the dummy the trees moved VREF by +0.76 to +0.81 mV at ff_hot, and the 62-switch dummy brings that to -11 to +15 uV.
+The lvt NMOS switches of attempt 1 stay, since they keep every locked row. The ramp row stands in signoff/pending at 16.7%. A fix needs switches that are on at any VDD and whose gates do not carry VDD into the core, for example PMOS gates driven between 0 V and VREF.
 
 ### Supply current while disabled
 
