@@ -237,7 +237,7 @@ The first whole run with the DAC (W = 2 um lvt switches) missed the 1 ms ramp's 
 3. The kit's native NMOS, nfet_03v3_nvt, W/L 4/0.5 (its shortest L): 0.57 to 0.77%, against 0.68% before the DAC. The whole run on it then missed supply rejection at ss_cold (35.4 dB at 10 kHz, 54.9 dB at 1 kHz, 34.7 dB hot), because the on switches' larger gates, at VDD, couple the ripple into the taps; the offset sigma rose to 0.47 mV and the code sweep stepped down by 1.3 mV at ff_hot and 125 C, because a native switch with its gate at 0 V and its source at 0.45 V is not fully off.
 4. lvt PMOS switches (W/L 4/0.35) in one n-well on va, on with the gate at 0 V and so on at any VDD: 0.67 to 0.87%. Supply rejection at ss_cold fell to 32.7 dB, because each off switch's gate, at VDD, couples the ripple through its oxide into the well on va.
 
-The lvt NMOS switches of attempt 1 stay, since they keep every locked row. The ramp row stands in signoff/pending at 16.7%. A fix needs switches that are on at any VDD and whose gates do not carry VDD into the core, for example PMOS gates driven between 0 V and VREF.
+The lvt NMOS switches of attempt 1 stay, since they keep every locked row. The ramp row stands in signoff/pending at 13.7% (code 64). A fix needs switches that are on at any VDD and whose gates do not carry VDD into the core, for example PMOS gates driven between 0 V and VREF.
 
 ### Supply current while disabled
 
