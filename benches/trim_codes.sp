@@ -27,18 +27,37 @@ Xload vref iptat 0 next_stage
 .control
 save v(vref) i(vsupply)
 
-* each code starts from the one before; a small offset keeps floor() off the integers
+* Each code starts from the one before, outward from the reset code's operating point; a small
+* offset keeps floor() off the integers.
 op
 let vref_op = v(vref)
 set vref_64 = "$&vref_op"
-dc vcode 0.25 127.25 1
-let vt = v(vref)
-let idd = -i(vsupply)
-
-* Where Newton fails from the code before, ngspice solves the point from scratch, and at ss and
-* -40 C that can land on the start-up trip (VREF near 0.8 V). Such a code is read again 490 us
-* after a supply ramp, as the operating bench reads it.
+dc vcode 64.25 0.25 -1
+set down = $curplot
+dc vcode 64.25 127.25 1
+set up = $curplot
+let vt = vector(128)
+let idd = vector(128)
+let code_index = 0
+while code_index lt 128
+  if code_index lt 65
+    let vt[code_index] = {$down}.v(vref)[64 - code_index]
+    let idd[code_index] = -{$down}.i(vsupply)[64 - code_index]
+  else
+    let vt[code_index] = {$up}.v(vref)[code_index - 64]
+    let idd[code_index] = -{$up}.i(vsupply)[code_index - 64]
+  end
+  let code_index = code_index + 1
+end
 set sweep = $curplot
+
+* Where Newton fails from the code before, ngspice solves the point from scratch, and that can
+* land on the start-up trip (VREF near 0.8 V) or leave a node that only leakage holds, such as
+* the start-up's ks, where it does not belong. A code off the band is read again 490 us after a
+* supply ramp, as the operating bench reads it. A code next to a step outside a quarter to four
+* times the mean step is solved again from the operating-point guesses, where there are eight
+* such steps or fewer; more than that is a pattern of the DAC's, not a solver's slip, and stands.
+* A real fault in the DAC keeps its steps through both.
 let code_index = 0
 while code_index lt 128
   if abs(vt[code_index] - vref_nominal) gt 0.1*vref_nominal
@@ -54,6 +73,32 @@ while code_index lt 128
     let vt[code_index] = $vref_retry
     let idd[code_index] = $idd_drawn
     echo "trim_codes: code $&code_index read again after a supply ramp"
+  end
+  let code_index = code_index + 1
+end
+
+let steps = vt[1,127] - vt[0,126]
+let typical = (vt[127] - vt[0])/127
+let odd_steps = 127*mean((steps lt 0.25*typical) | (steps gt 4*typical))
+let code_index = 1
+while (code_index lt 128) & (odd_steps le 8)
+  let step = vt[code_index] - vt[code_index - 1]
+  if (step lt 0.25*typical) | (step gt 4*typical)
+    let first = code_index - 1
+    while first le code_index
+      let retry = first + 0.25
+      alter vcode dc = $&retry
+      op
+      set vref_retry = "$&v(vref)"
+      set idd_drawn = "$&i(vsupply)"
+      setplot $sweep
+      if abs($vref_retry - vref_nominal) lt 0.1*vref_nominal
+        let vt[first] = $vref_retry
+        let idd[first] = -$idd_drawn
+      end
+      echo "trim_codes: code $&first solved again from the guesses"
+      let first = first + 1
+    end
   end
   let code_index = code_index + 1
 end
