@@ -1,10 +1,10 @@
 # rein-centroid datasheet
 
-rein-centroid is a 1.24 V bandgap reference with a 2.5 uA PTAT current output, for SKY130 power-management blocks: the error amplifiers of an LDO and a buck converter, and a brown-out comparator. It runs from 1.6 to 2.0 V over -40 to 125 C, draws about 5 uA, and needs no trim. At least 99.9% of parts stay within 2% of the nominal VREF over the whole temperature range at 1.6 V, by the behavioural model.
+rein-centroid is a 1.24 V bandgap reference with a 2.5 uA PTAT current output, for SKY130 power-management blocks: the error amplifiers of an LDO and a buck converter, and a brown-out comparator. It runs from 1.6 to 2.0 V over -40 to 125 C, draws about 5 uA, and needs no trim. A trim mode goes further: a 7-bit code moves VREF in steps of about 0.8 mV, and a trim at 27 C leaves every part within 0.75% over temperature. At least 99.9% of parts stay within 2% of the nominal VREF over the whole temperature range at 1.6 V, by the behavioural model.
 
 Figures come from three sources, and each table and curve says which:
 
-- **Extracted core.** The PNP array, the resistor array and the amplifier's input quad are drawn in Magic and simulated from their extracted layouts; the amplifier, the PTAT mirror and the start-up circuit are schematics with estimated wire loads. This is how every transistor-level figure here was made.
+- **Extracted core.** The PNP array, the resistor array and the amplifier's input quad are drawn in Magic and simulated from their extracted layouts; the amplifier, the PTAT mirror, the start-up circuit and the trim DAC are schematics with estimated wire loads. This is how every transistor-level figure here was made.
 - **Model.** The Python behavioural model of VREF(T), built from block benches at the same corner, gives the yield, the one-sigma spread over many parts and the box left after a trim.
 - **Estimate from .noise.** ngspice's small-signal noise analysis, on the same netlists.
 
@@ -19,6 +19,7 @@ Every figure in the tables comes from `signoff run signoff/rein_centroid.toml` o
 | en | input | VDD-level CMOS; high enables, low turns every branch off and discharges VREF |
 | vref | output | about 1.24 V, into a MOS gate and a 6 pF cap_mim_m3_1 filter (3 to 24 pF allowed); no DC load; a larger external filter needs 20 kOhm or more in series |
 | iptat | output | 2.5 uA at 27 C, PTAT, sourced from VDD into the next stage's NMOS diode |
+| t0 to t6 | input | trim code, straight binary with t6 the MSB, VDD-level CMOS, static; 64 (only t6 high) gives the untrimmed reference |
 
 ## How it works
 
@@ -29,6 +30,8 @@ An amplifier offset Vos moves VREF by about 13 Vos, not by 1 + R2/R1 = 12, becau
 The amplifier has NMOS cascodes whose gates are biased from a tap on R2a through a 2 MOhm, 0.47 pF low-pass, and an lvt PMOS mirror load. Its second stage is M_out, a PMOS from VDD whose only load is the core. Miller compensation (2.9 pF) runs from VREF into the source of the output-side cascode, so g follows the load and VDD, not VREF. Small feed-forward capacitors across R2a and R2b add phase lead. Ten copies of M_out's unit give IPTAT, and six more, over a shared 166 kOhm source resistor, feed an NMOS diode whose voltage reaches the first stage's tail through a 4 kHz low-pass, so the tail is PTAT and the loop's crossover holds over temperature. The resistor and the low-pass keep the positive loop through the tail (more tail current pulls g down, which raises the tail) well under one, so the main loop keeps its phase margin from half to four times the specified filter.
 
 At power-up a sense inverter watches VREF. Below about 0.9 V it ties g to a replica of M_out that a long NMOS stack pulls current from, so M_out starts with a bounded current and VREF rises from below. During that kick the first stage runs with its load's output side cut off g and its load's diode held near its operating point, and the tail's bias low-pass is shorted, so the amplifier is balanced and takes over as the kick lets go. VREF then settles from below, within 0.5% of its final value at every corner. While EN is low, g and the load's diode node are held at VDD and VREF is discharged.
+
+The trim moves the points where the pair's gates meet their branches. On the A side a string of res_high_po units runs from va to the 1x emitter, and a three-level tree of lvt NMOS switches on t0 to t2 takes one of eight fine taps (about 256 Ohm apart) to the pair's gate. On the B side sixteen coarse units of about 2 kOhm run from R2b's bottom to R1's top, and a four-level tree on t3 to t6 takes one of their joints to the other gate. Raising the code moves the A tap away from the 1x emitter and the B tap towards R1, and either raises VREF, by one step for the fine bits and eight for the coarse ones. At code 64 both gates sit eight coarse units above the bottom of their strings, and one coarse and four fine units in the R1 leg keep the ratio at 11. The switches carry no DC current. A dummy of 62 switch-sized junctions on va balances the trees' junction leakage at high temperature.
 
 ## Characteristics
 
@@ -87,10 +90,6 @@ The model gives VREF(T) for each of 5000 drawn parts from the spreads of its blo
 
 The range in each cell spans the two seeds. The one-sigma spread of VREF at 27 C, 5.4 to 5.6 mV, sits under the specification's budget of about 6 mV, and most of it is the amplifier's offset times 13. The model's VREF(T) agrees with the transistors' to within 0.021 mV at every corner, against the 3 mV allowed. The amplifier's offset sigma from 240 amplifiers is 0.40 to 0.43 mV, above the 30-sample figure of the table above (0.365 mV at tt); both sit within the other's confidence interval.
 
-### After a trim at 27 C, model
-
-The trim mode that comes later moves the amplifier's input by a code of 7 bits. The model predicts what a trim at 27 C and 1.8 V to the nearest code leaves (`make trim-prediction` on commit 9c3e3cb, the circuit of this datasheet but for the model fixture's core current, 5000 parts on two seeds a corner): mean plus three sigma of the box from -40 to 125 C is 0.544 to 0.565% of nominal, every part stays within 0.75%, and the error at 27 C is 0.045% or less. The README gives the table. The prediction treats the trim as an ideal shift at the input; the DAC's own errors come with the DAC.
-
 ### Load on VREF
 
 VREF must drive only a MOS gate and a capacitor of 3 to 24 pF. M_out is the core's only source and its current is the PTAT current, so VREF can't sink current and any DC load moves IPTAT and the first stage's tail with it. A load that sinks current from VREF adds to M_out's current and to IPTAT. A load that feeds VREF turns M_out off, and with it IPTAT, the tail and the amplifier. The start-up senses VREF only, so it does not kick while the load holds VREF near its value. The forced-current and resistive-load runs of `make force` (commit 1e76ad2, extracted core) show both:
@@ -128,6 +127,53 @@ Settling is the time from the end of the ramp until VREF stays within 1% of its 
 ![Output impedance](zout.png)
 
 Real part of the output impedance at VREF against frequency at the three corners, extracted core, from the same run.
+
+## Trim mode
+
+The code on t0 to t6 is static. Code 64 is the untrimmed reference, for which every figure above holds. The figures below come from the same sign-off run, with the core extracted and the DAC a schematic, unless a line names the model.
+
+| Parameter | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|
+@TRIM_TABLE@
+
+The range and the steps are taken at 27 C and 1.8 V at each corner's process, and the step grows with absolute temperature like the errors that the trim corrects. The smallest step is the one where the fine string returns to its bottom tap and the coarse tap moves one unit, because a coarse unit is 7.94 fine units at -40 C and 8.12 at 125 C (tt, from the model's block bench of the DAC). Every step of every code rises at -40, 27 and 125 C.
+
+![VREF against trim code](trim_codes.png)
+
+VREF against the trim code at 27 C and 1.8 V at the three corners, extracted core, from the trim_codes bench of `make plots`.
+
+### Test procedure
+
+A part is trimmed at 27 C and 1.8 V (benches/trim_procedure.sp, one mismatch sample a run):
+
+1. Wait 1 ms after the supply has reached 1.8 V, then read VREF at code 64.
+2. Read VREF at codes 60 and 68, and take the step as a eighth of their difference.
+3. Set code 64 + round((target - VREF(64)) / step), clipped to 0 and 127, and read again.
+4. Move one code at a time towards the target while that lowers the error, and keep the best code.
+
+The target is the nominal VREF raised by 0.186%, which centres the typical part's box from -40 to 125 C about nominal, because VREF(T) peaks near 45 C. The wait covers the slowest approach of VREF to its final value after power-up, which comes through the tail bias's 4 kHz low-pass:
+
+| Time after a 10 us supply ramp until VREF stays within | tt | ss_cold | ff_hot |
+|---|---|---|---|
+@SETTLE_TABLE@
+
+These come from the operating bench at each corner's own supply and temperature. At ss and 27 C, 1.8 V, the 0.01% time is 292 us, and 301 us on the slowest of 10 mismatch samples (procedure bench, commit 7e744de).
+
+### Trimmed accuracy
+
+| Over 30 mismatch samples, trimmed at 27 C and 1.8 V | tt | ss_cold | ff_hot |
+|---|---|---|---|
+@BOX_TABLE@
+
+The box is the largest deviation of VREF from nominal from -40 to 125 C at 1.8 V at the code found. Mean plus three sigma stays under 0.75% at every corner; the 0.5% stretch goal is @STRETCH@. The trim corrects the amplifier's offset, which stays nearly constant over temperature, with a step that is PTAT, so a part that needs many codes from 64 is left with a tilt: its span from -40 to 125 C grows by about 0.02% for each code.
+
+The model trims its 5000 parts a sample the same way (`python3 -m model trim`, two seeds a corner in the same run):
+
+| Model, 5000 parts on each of two seeds | tt | ss_cold | ff_hot |
+|---|---|---|---|
+@MODEL_TABLE@
+
+@MODEL_COMPARE@
 
 ## Curves
 
