@@ -102,7 +102,14 @@ while (code_index lt 128) & (odd_steps le 8)
   end
   let code_index = code_index + 1
 end
-wrdata trim_codes.txt vt
+
+* the codes' VREF on a code axis, for the model and the plots
+setplot new
+let code = vector(128) + 0.25
+let vref_code = {$sweep}.vt
+setscale code
+wrdata trim_codes.txt vref_code
+setplot $sweep
 
 let in_band = (vecmin(vt) gt 0.9*vref_nominal) & (vecmax(vt) lt 1.1*vref_nominal) & (abs($vref_64 - vt[64]) lt 1e-4)
 if in_band
