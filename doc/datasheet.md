@@ -8,7 +8,7 @@ Figures come from three sources, and each table and curve says which:
 - **Model.** The Python behavioural model of VREF(T), built from block benches at the same corner, gives the yield, the one-sigma spread over many parts and the box left after a trim.
 - **Estimate from .noise.** ngspice's small-signal noise analysis, on the same netlists.
 
-Every figure in the tables comes from `signoff run signoff/rein_centroid.toml` on commit 1e76ad2, and every curve from `make plots` on the same commit, unless a table names another run.
+Every figure in the characteristics and trim tables comes from `signoff run signoff/rein_centroid.toml --only spec` on commit fec547f, with the trim DAC in place at code 64, and every curve from `make plots` on that commit, unless a table or curve names another run.
 
 ## Pins
 
@@ -39,43 +39,45 @@ Extracted core. tt is 1.8 V and 27 C, ss_cold is ss at 1.6 V and -40 C with high
 
 | Parameter | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
-| VREF at the corner's supply and temperature | 1.2418 | 1.2388 | 1.2357 | V |
-| VREF at 27 C, from the temperature sweep | 1.2418 | 1.2434 | 1.2403 | V |
-| IPTAT | 2.453 | 1.774 | 3.514 | uA |
-| Supply current | 5.13 | 3.59 | 7.79 | uA |
-| Box temperature coefficient, -40 to 125 C | 23.6 | 23.3 | 24.0 | ppm/C |
-| Change of VREF from 1.6 to 2.0 V, 27 C | 0.0005 | 0.0002 | 0.0006 | % |
-| PSRR at 1 kHz | 67.9 | 65.7 | 69.0 | dB |
-| PSRR at 10 kHz | 47.1 | 45.4 | 48.2 | dB |
+| VREF at the corner's supply and temperature | 1.2413 | 1.2385 | 1.2353 | V |
+| VREF at 27 C, from the temperature sweep | 1.2413 | 1.2429 | 1.2398 | V |
+| IPTAT | 2.421 | 1.751 | 3.470 | uA |
+| Supply current | 5.08 | 3.55 | 7.74 | uA |
+| Box temperature coefficient, -40 to 125 C | 22.7 | 22.4 | 23.2 | ppm/C |
+| Change of VREF from 1.6 to 2.0 V, 27 C | 0.0004 | 0.0002 | 0.0006 | % |
+| PSRR at 1 kHz | 66.4 | 67.9 | 66.2 | dB |
+| PSRR at 10 kHz | 47.1 | 50.4 | 46.8 | dB |
 | Loop crossover, 6 pF load | 80 | 58 | 100 | kHz |
-| Loop phase margin, 3 / 6 / 24 pF load | 86.8 / 83.3 / 64.3 | 92.1 / 89.6 / 75.3 | 77.4 / 73.3 / 54.0 | deg |
-| Loop gain margin, 6 pF load | 17.7 | 18.3 | 16.3 | dB |
-| Largest swing after a 50 nA load step | 1.67 | 1.63 | 1.72 | mV |
-| Error 20 us after a 50 nA load step | 0.040 | 0.040 | 0.027 | % |
-| Start-up after a 10 us ramp, at -40 / 125 C | 31.6 / 20.3 | 36.7 / 29.2 | 27.7 / 14.2 | us |
+| Loop phase margin, 3 / 6 / 24 pF load | 84.6 / 81.0 / 62.2 | 88.5 / 86.0 / 71.6 | 75.2 / 71.1 / 52.0 | deg |
+| Loop gain margin, 6 pF load | 17.4 | 17.9 | 15.6 | dB |
+| Largest swing after a 50 nA load step | 1.69 | 1.65 | 1.75 | mV |
+| Error 20 us after a 50 nA load step | 0.041 | 0.042 | 0.028 | % |
+| Start-up after a 10 us ramp, at -40 / 125 C | 32.8 / 21.1 | 39.1 / 30.4 | 30.2 / 14.7 | us |
 | Peak above final after a 10 us ramp, at -40 / 125 C | 0 / 0 | 0 / 0 | 0 / 0 | % |
-| Re-enable after 10 us of disable | 31.8 | 38.0 | 17.9 | us |
+| Re-enable after 10 us of disable | 33.1 | 40.2 | 18.4 | us |
 | Peak above final after re-enable | 0 | 0 | 0 | % |
-| Peak above final during a 1 ms supply ramp | 0.02 | 0.68 | 0.21 | % |
-| Release from a latched start | 56.4 | 67.4 | 9.8 | us |
-| Output noise, 10 Hz to 100 kHz, estimate from .noise | 421 | 394 | 458 | uVrms |
-| VREF over mismatch, mean plus and minus three sigma, 27 C, 1.8 V | -1.16 to 1.13 | -1.06 to 1.29 | -1.24 to 0.98 | % of nominal |
+| Peak above final during a 1 ms supply ramp | 0.31 | 13.7 (missed) | 0.22 | % |
+| Release from a latched start | 58.7 | 62.2 | 10.9 | us |
+| Output noise, 10 Hz to 100 kHz, estimate from .noise | 431 | 408 | 472 | uVrms |
+| VREF over mismatch, mean plus and minus three sigma, 27 C, 1.8 V | -1.16 to 1.20 | -1.05 to 1.36 | -1.26 to 1.05 | % of nominal |
 
 | Parameter | Value | Condition |
 |---|---|---|
-| Nominal VREF | 1.241777 V | tt, 27 C, 1.8 V, settled |
-| Amplifier input offset, one sigma | 0.365 mV | tt, 30 seeds |
-| PSRR at 10 kHz when hot | 44.0 dB | ss, 1.6 V, 125 C |
-| Change of VREF from 1.6 to 2.0 V, -40 to 125 C | 0.0028% worst | ff_hot at 125 C |
-| Start-up over 10 mismatch seeds | 30.4 to 39.7 us | ss_cold |
-| Re-enable over 10 mismatch seeds | 31.9 to 40.9 us | ss_cold |
-| Supply current disabled | 37 nA worst | ff_hot |
+| Nominal VREF | 1.241332 V | tt, 27 C, 1.8 V, settled, trim code 64 |
+| Amplifier input offset, one sigma | 0.375 mV | tt, 30 seeds |
+| PSRR at 10 kHz when hot | 47.6 dB | ss, 1.6 V, 125 C |
+| Change of VREF from 1.6 to 2.0 V, -40 to 125 C | 0.0027% worst | ff_hot at 125 C |
+| Start-up over 10 mismatch seeds | 34.5 to 43.0 us | ss_cold |
+| Re-enable over 10 mismatch seeds | 35.5 to 44.0 us | ss_cold |
+| Supply current disabled | 38 nA worst | ff_hot |
 
-A peak of 0% means that VREF never rose above its settled value. The noise is more than twice the 200 uVrms goal. The 1x PNP's flicker noise and R1's thermal noise dominate at this current density, and they reach the output multiplied by 11 to 13.
+A peak of 0% means that VREF never rose above its settled value. The 1 ms ramp's peak at ss_cold is a miss since the trim DAC went in: its lvt switches conduct only from VDD near 1.45 V at ss and -40 C, so while VDD rises the pair's gates lag their taps and VREF follows the supply up (0.68% before the DAC). It stands in the project's open items. The noise is more than twice the 200 uVrms goal. The 1x PNP's flicker noise and R1's thermal noise dominate at this current density, and they reach the output multiplied by 11 to 13.
 
 ### Accuracy and yield, model
 
 The model gives VREF(T) for each of 5000 drawn parts from the spreads of its block benches: 64 PNP arrays, 64 resistor arrays and 240 amplifiers with their input quads, each instance with its own mismatch draw, at nine temperatures from -40 to 125 C. The PNP arrays' draws at -40 and 125 C are nearly uncorrelated, so each part's Vbe errors follow the covariance over temperature that the arrays give. The yield counts the parts that stay within 2% of nominal at every temperature from -40 to 125 C, at the corner's process and 1.6 V. Each corner runs on two seeds.
+
+The table below is from the sign-off run of commit 1e76ad2, before the trim DAC. The run of fec547f, with the DAC's strings in the model's core, gives the same yields (99.96 to 100%, 99.98 to 100% and 99.92 to 100%) and a model that agrees with the transistors to 0.003 mV at every corner.
 
 | Figure, model | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -134,9 +136,18 @@ The code on t0 to t6 is static. Code 64 is the untrimmed reference, for which ev
 
 | Parameter | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
-@TRIM_TABLE@
+| Range at 27 C and 1.8 V, code 0 / code 127 from code 64 | -3.82 / +4.32 | -3.81 / +4.32 | -3.83 / +4.34 | % of nominal |
+| Mean step at 27 C and 1.8 V | 796 | 795 | 799 | uV |
+| Largest step at 27 C and 1.8 V | 0.074 | 0.075 | 0.074 | % of nominal |
+| Smallest step at -40 / 27 / 125 C | 541 / 689 / 885 | 508 / 686 / 891 | 541 / 688 / 884 | uV |
+| Supply current at code 0 / 64 / 127 | 4.78 / 5.08 / 5.42 | 3.34 / 3.55 / 3.80 | 7.31 / 7.74 / 8.22 | uA |
+| Phase margin at code 0 / 127, 6 pF | 78.1 / 83.8 | 83.4 / 88.4 | 68.2 / 73.9 | deg |
+| Phase margin at code 0 / 127, 24 pF | 58.6 / 65.8 | 68.0 / 74.9 | 48.8 / 55.3 | deg |
+| PSRR at 10 kHz at code 0 / 127 | 47.4 / 47.1 | 50.4 / 50.9 | 47.2 / 46.8 | dB |
+| Start-up after a 10 us ramp at code 0 / 127, -40 C | 33.7 / 32.0 | 39.5 / 38.7 | 31.6 / 28.7 | us |
+| VREF moved by the switches' junction leakage at code 0 / 64 / 127 | | | -68 / +111 / +127 | uV |
 
-The range and the steps are taken at 27 C and 1.8 V at each corner's process, and the step grows with absolute temperature like the errors that the trim corrects. The smallest step is the one where the fine string returns to its bottom tap and the coarse tap moves one unit, because a coarse unit is 7.94 fine units at -40 C and 8.12 at 125 C (tt, from the model's block bench of the DAC). Every step of every code rises at -40, 27 and 125 C.
+The supply current is at each corner's own supply and temperature, and the leakage at ff_hot only, where it is largest (0.08 to 0.11 of a step). The range and the steps are taken at 27 C and 1.8 V at each corner's process, and the step grows with absolute temperature like the errors that the trim corrects. The smallest step is the one where the fine string returns to its bottom tap and the coarse tap moves one unit, because a coarse unit is 7.94 fine units at -40 C and 8.12 at 125 C (tt, from the model's block bench of the DAC). Every step of every code rises at -40, 27 and 125 C.
 
 ![VREF against trim code](trim_codes.png)
 
@@ -155,7 +166,8 @@ The target is the nominal VREF raised by 0.186%, which centres the typical part'
 
 | Time after a 10 us supply ramp until VREF stays within | tt | ss_cold | ff_hot |
 |---|---|---|---|
-@SETTLE_TABLE@
+| 0.1% of its final value | 139 | 143 | 110 | us |
+| 0.01% of its final value | 242 | 265 | 197 | us |
 
 These come from the operating bench at each corner's own supply and temperature. At ss and 27 C, 1.8 V, the 0.01% time is 292 us, and 301 us on the slowest of 10 mismatch samples (procedure bench, commit 7e744de).
 
@@ -163,17 +175,25 @@ These come from the operating bench at each corner's own supply and temperature.
 
 | Over 30 mismatch samples, trimmed at 27 C and 1.8 V | tt | ss_cold | ff_hot |
 |---|---|---|---|
-@BOX_TABLE@
+| Error at 27 C against the target, mean plus three sigma of its magnitude | 0.040 | 0.042 | 0.042 | % of nominal |
+| Box from -40 to 125 C, mean / sigma | 0.286 / 0.075 | 0.286 / 0.083 | 0.310 / 0.080 | % of nominal |
+| Box from -40 to 125 C, mean plus three sigma | 0.511 | 0.536 | 0.550 | % of nominal |
+| Highest / lowest VREF over the 30 parts and temperature | +0.31 / -0.44 | +0.30 / -0.48 | +0.33 / -0.47 | % of nominal |
+| Codes found | 54 to 79 | 51 to 77 | 56 to 81 | |
 
-The box is the largest deviation of VREF from nominal from -40 to 125 C at 1.8 V at the code found. Mean plus three sigma stays under 0.75% at every corner; the 0.5% stretch goal is @STRETCH@. The trim corrects the amplifier's offset, which stays nearly constant over temperature, with a step that is PTAT, so a part that needs many codes from 64 is left with a tilt: its span from -40 to 125 C grows by about 0.02% for each code.
+The box is the largest deviation of VREF from nominal from -40 to 125 C at 1.8 V at the code found. Mean plus three sigma stays under 0.75% at every corner; the 0.5% stretch goal is missed by 0.011 to 0.050%. The trim corrects the amplifier's offset, which stays nearly constant over temperature, with a step that is PTAT, so a part that needs many codes from 64 is left with a tilt: its span from -40 to 125 C grows by about 0.02% for each code.
 
 The model trims its 5000 parts a sample the same way (`python3 -m model trim`, two seeds a corner in the same run):
 
 | Model, 5000 parts on each of two seeds | tt | ss_cold | ff_hot |
 |---|---|---|---|
-@MODEL_TABLE@
+| Parts within 0.75% after trim | 99.98 / 100% | 100 / 100% | 99.96 / 100% |
+| Box, mean plus three sigma of each part's largest deviation | 0.528 / 0.547% | 0.551 / 0.564% | 0.528 / 0.549% |
+| Error at 27 C, mean plus three sigma | 0.044% | 0.044% | 0.044% |
+| Fine step at 27 C | 0.794 mV | 0.800 mV | 0.794 mV |
+| Target above nominal | 0.190% | 0.177% | 0.203% |
 
-@MODEL_COMPARE@
+The model's box, taken the same way as the transistors' (each part's largest deviation, mean plus three sigma), is 0.017 to 0.036% wider than the 30 transistor samples at tt, 0.015 to 0.028% wider at ss_cold and 0.001 to 0.022% narrower at ff_hot, within the scatter of 30 samples (about 0.04% here). Both leave at least 0.19% to 0.75%. The model centres its target on each corner's mean curve (0.177 to 0.203% above nominal), where the transistor procedure uses the typical part's 0.186% at every corner.
 
 ## Curves
 
