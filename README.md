@@ -152,7 +152,11 @@ Written by doc/results.py from `signoff run signoff/input_quad.toml` on commit 1
 
 doc/datasheet.md has the characteristics at each corner, the model's accuracy and yield, and the curves; doc/design_review.rst has the reviews, and doc/failures.md the design failures met on the way.
 
-### The trim's prediction, model
+### The trim mode
+
+The trim rows are in the results table above: the range, the largest and smallest steps, the junction leakage, the test procedure's error and box over 30 mismatch samples a corner, the model's share of parts within 0.75% after the same procedure, and start-up, phase margin and supply rejection at codes 0 and 127. The datasheet's trim section gives the figures at each corner, VREF against the code, the procedure and its wait, and the model's box beside the transistors'. The 30 samples' box is 0.511 / 0.536 / 0.550% at tt / ss_cold / ff_hot (mean plus three sigma, `signoff run signoff/rein_centroid.toml --only spec` on fec547f, core extracted and DAC a schematic); the 0.5% stretch goal is missed.
+
+### The trim's prediction before the DAC, model
 
 A trim at 27 C can correct what stays constant over temperature, so what it leaves is mostly what changes with temperature: the offset's PTAT residue, the PNP arrays' spread and the curvature. `make trim-prediction` gives the model's box after the trim. On commit 9c3e3cb, from the extracted core's block benches at 1.8 V, 5000 parts on each of two seeds a corner, each part trimmed to the nearest code at 27 C to a target that centres the corner's mean curve about nominal:
 
@@ -162,7 +166,7 @@ A trim at 27 C can correct what stays constant over temperature, so what it leav
 | ss_cold | 0.551 / 0.556% | +0.35 / -0.56% | 0.19% | 100% | 0.044% | 37 to 92 | 0.806 / 1.04 mV | 0.42 mV |
 | ff_hot | 0.552 / 0.565% | +0.42 / -0.57% | 0.18% | 100% | 0.045% | 43 to 95 | 0.799 / 1.03 mV | 0.40 mV |
 
-The box leaves at least 0.18% to the trim mode's 0.75%, more than the 0.1% below which the input pair would have grown, so the pair stays at 500 um2 a side. The offset sigma would have to be 1.25 to 1.4 times the measured one to take the box to 0.65%. The box is lopsided, because the target centres the mean curve rather than the parts' box, and a target about 0.1% higher would balance it. The untrimmed box of the same parts is +1.18 to +1.52% and -1.68 to -1.89%. The prediction treats the trim as an ideal shift at the pair's input: the DAC's own errors (its strings' padding, the switches' leakage and the rounding of its R1-leg resistor) come with the DAC.
+The box leaves at least 0.18% to the trim mode's 0.75%, more than the 0.1% below which the input pair would have grown, so the pair stays at 500 um2 a side. The offset sigma would have to be 1.25 to 1.4 times the measured one to take the box to 0.65%. The box is lopsided, because the target centres the mean curve rather than the parts' box, and a target about 0.1% higher would balance it. The untrimmed box of the same parts is +1.18 to +1.52% and -1.68 to -1.89%. The prediction treated the trim as an ideal shift at the pair's input. With the DAC's strings in the model's core the box is 0.55 to 0.58% (fec547f), and the transistors' 30 samples a corner give 0.51 to 0.55%.
 
 The spread that the PNP arrays add over temperature is what the model must draw right for that prediction. `make spread` compares it with the transistors. On commit 9c3e3cb, one sigma over 40 tempco samples against the model's 5000 parts on its two seeds, each corner at its own supply (model figures from the extracted core's block benches, transistor figures from the extracted core):
 
