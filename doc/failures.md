@@ -242,3 +242,11 @@ The lvt NMOS switches of attempt 1 stay, since they keep every locked row. The r
 ### Supply current while disabled
 
 The same run read 0.188 uA of supply current at ff_hot with EN low, against the 0.1 uA row, and the enable bench withheld its settling figures, since it first checks a clean shutdown. The seven bit inverters were minimum-length devices, and at ff and 125 C with 2 V across them they leaked about 27 nA each. They are now 0.42/2 um, since they switch only when the code changes.
+
+### DC sweeps of the code and of temperature on false solutions
+
+The code sweep first read false steps at ss and tt when cold: where Newton failed from the previous code, ngspice solved the point from scratch and twice landed on the start-up trip (VREF near 0.81 V, a step of -0.4 V), and at tt and -40 C several codes landed a few millivolts off with the start-up's node ks, which only leakage holds, near 0.7 V. The bench checked only codes 0, 64 and 127 against the band. It now sweeps outward from the reset code's operating point, reads a code off the band again 490 us after a supply ramp, solves a code beside a lone odd step again from the guesses (up to eight such steps; more are the DAC's and stand), and every benches' guesses hold ks near VDD. The procedure bench met the same false solutions in its temperature curve in 3 to 5 of 30 samples; it solves each temperature as an operating point and retries a point more than 2% from the 27 C reading 0.01 and 0.02 C away. A larger itl2 (5000), rshunt and one operating point per code did not help.
+
+### Trim rows judged at the typical corner only
+
+The first whole run judged the procedure's and the model's trim rows at tt alone, because a row with samples runs at the typical corner unless it lists its corners. They now list tt, ss_cold and ff_hot.
