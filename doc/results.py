@@ -39,7 +39,8 @@ def table(folder):
     if len(lines) < 3 or lines[0].strip() != HEADER:
         raise ResultsError(f"{table_path}: not signoff's results table")
     for line in lines[2:]:
-        if line.count("|") != HEADER.count("|"):
+        # a cell may hold an escaped pipe (\|), which is not a border
+        if line.count("|") - line.count("\\|") != HEADER.count("|"):
             raise ResultsError(f"{table_path}: a row has the wrong number of cells: {line!r}")
     return verdict, lines
 

@@ -55,3 +55,21 @@ def test_readme_without_markers_fails(copies):
     readme.write_text("# A project\n")
     result = run(runs, readme)
     assert result.returncode != 0 and "no '<!-- results" in result.stderr
+
+
+def test_escaped_pipe_in_a_cell_is_not_a_border(copies):
+    runs, readme = copies
+    table = runs / "res_array" / "spec" / "table.md"
+    lines = table.read_text().splitlines()
+    lines.append("| \\|VREF - target\\| at 27 C | at most 0.1 | 0.04 | % | tt | 0.01 | 0.04 | met on the schematic |")
+    table.write_text("\n".join(lines) + "\n")
+    result = run(runs, readme)
+    assert result.returncode == 0, result.stderr
+    assert "\\|VREF - target\\| at 27 C" in readme.read_text()
+
+
+def test_a_row_short_of_a_cell_still_fails(copies):
+    runs, readme = copies
+    table = runs / "res_array" / "spec" / "table.md"
+    table.write_text(table.read_text() + "| a row | at most 1 | 0.5 | % | tt | 0.5 | met |\n")
+    assert run(runs, readme).returncode != 0

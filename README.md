@@ -2,7 +2,7 @@
 
 rein-centroid is a Kuijk bandgap reference for a SKY130 power-management chip. It gives a VREF of about 1.24 V to the chip's LDO and buck error amplifiers and its brown-out comparator, and a 2.5 uA PTAT bias current. It runs from 1.6 to 2.0 V over -40 to 125 C. It meets its specification untrimmed, so its accuracy comes from layout and area: the 8:1 PNP pair sits in a common-centroid 5x5 array, the 22:22:2 resistor string in a mirror-symmetric ABBA row, and the amplifier's input pair in a cross-coupled quad of 500 um2 a side. A trim mode goes beyond the specification: a 7-bit code on t0 to t6 moves VREF in steps of about 0.8 mV, and at the reset code 64 the block is the untrimmed reference.
 
-These three blocks, which set the accuracy, are drawn in Magic and every bench simulates them from their extracted layouts. The amplifier, the PTAT mirror, the start-up circuit and the trim DAC are still schematics with estimated wire loads. A Python behavioural model, built from block benches on the same netlists, follows the transistors' VREF(T) to 0.021 mV and gives the yield over thousands of drawn parts.
+These three blocks, which set the accuracy, are drawn in Magic and every bench simulates them from their extracted layouts. The amplifier, the PTAT mirror, the start-up circuit and the trim DAC are still schematics with estimated wire loads. A Python behavioural model, built from block benches on the same netlists, follows the transistors' VREF(T) to 0.003 mV and gives the yield over thousands of drawn parts.
 
 ```
         VDD ──┬──────────────┬───────────────────┬──────────────┐
@@ -62,58 +62,73 @@ The core's legs hold the DAC's strings as the top level wires them, with the pai
 The tables below are signoff's own, written into this file by doc/results.py from the CI run that they name, so no figure in them is copied by hand. Every figure of the models configurations comes from the PNP array, the resistor array and the input quad extracted from their layouts and the other four blocks as schematics, and the model's rows from the model built on those netlists. tt is 1.8 V and 27 C, ss_cold ss at 1.6 V and -40 C with high R and C, and ff_hot ff at 2.0 V and 125 C with low R and C. The locked rows of the specification and the project's own rows share one table. A row's Status says met or missed, and a stretch row gates nothing. signoff writes "on the schematic" for the models configurations because four of the seven leaves are still schematics; the PNP array, the resistor array and the input quad are simulated from their extractions in every one of these runs.
 
 <!-- results: rein_centroid -->
-Written by doc/results.py from `signoff run signoff/rein_centroid.toml` on commit 1e76ad2: SIGNOFF PASS.
+Written by doc/results.py from `signoff run signoff/rein_centroid.toml` on commit fec547f: SIGNOFF OPEN.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| VREF at 27 C and 1.8 V, typical | at least 1.215, at most 1.265 | 1.2418 | V | tt | 1.2418 | 1.2418 | met on the schematic |
-| deviation from the recorded nominal VREF at 27 C and 1.8 V, typical | at least -0.1, at most 0.1 | 8.053e-05 | % | tt | 8.053e-05 | 8.053e-05 | met on the schematic |
-| PTAT output current at 27 C, typical | at least 2.25, at most 2.75 | 2.4532 | uA | tt | 2.4532 | 2.4532 | met on the schematic |
-| supply current including the PTAT output, typical | at most 40 | 5.1287 | uA | tt | 5.1287 | 5.1287 | met on the schematic |
-| deviation from nominal VREF at each corner's supply and temperature, no mismatch | at least -2, at most 2 | -0.48704 | % | ff_hot | -0.48704 | 8.053e-05 | met on the schematic |
-| mean deviation from nominal plus three mismatch sigmas, 27 C and 1.8 V | at least -2.5, at most 2.5 | 1.2858 | % | ss_cold temp=27 vdd=1.8, 3sigma of 30 samples | -1.242 | 1.2858 | met on the schematic |
-| box temperature coefficient, -40 to 125 C | at most 60 | 24.012 | ppm/C | ff_hot | 23.276 | 24.012 | met on the schematic |
-| box temperature coefficient, -40 to 125 C (stretch) | at most 30 | 24.012 | ppm/C | ff_hot | 23.276 | 24.012 | met on the schematic (stretch) |
-| supply rejection at 10 kHz | at least 40 | 45.36 | dB | ss_cold | 45.36 | 48.165 | met on the schematic |
-| loop phase margin with the 6 pF load, Middlebrook injection at the amplifier output | at least 50 | 73.264 | deg | ff_hot | 73.264 | 89.643 | met on the schematic |
-| time from the end of a 10 us supply ramp until VREF stays within 1% of final | at most 50 | 36.656 | us | ss_cold temp=-40 | 14.163 | 36.656 | met on the schematic |
-| time from the enable edge, after a short disable with the supply up, until VREF stays within 1% of final | at most 50 | 38.004 | us | ss_cold | 17.858 | 38.004 | met on the schematic |
-| output noise, 10 Hz to 100 kHz, estimated from .noise (stretch) | at most 200 | 458.28 | uVrms | ff_hot | 393.66 | 458.28 | missed on the schematic (stretch) |
-| largest difference between model and transistor VREF from -40 to 125 C | at most 3 | 0.02089 | mV | ss_cold | 0.003094 | 0.02089 | met on the schematic |
+| VREF at 27 C and 1.8 V, typical | at least 1.215, at most 1.265 | 1.2413 | V | tt | 1.2413 | 1.2413 | met on the schematic |
+| deviation from the recorded nominal VREF at 27 C and 1.8 V, typical | at least -0.1, at most 0.1 | -1.7888e-14 | % | tt | -1.7888e-14 | -1.7888e-14 | met on the schematic |
+| PTAT output current at 27 C, typical | at least 2.25, at most 2.75 | 2.4212 | uA | tt | 2.4212 | 2.4212 | met on the schematic |
+| supply current including the PTAT output, typical | at most 40 | 5.0765 | uA | tt | 5.0765 | 5.0765 | met on the schematic |
+| deviation from nominal VREF at each corner's supply and temperature, no mismatch | at least -2, at most 2 | -0.48899 | % | ff_hot | -0.48899 | -1.7888e-14 | met on the schematic |
+| mean deviation from nominal plus three mismatch sigmas, 27 C and 1.8 V | at least -2.5, at most 2.5 | 1.3603 | % | ss_cold temp=27 vdd=1.8, 3sigma of 30 samples | -1.2602 | 1.3603 | met on the schematic |
+| box temperature coefficient, -40 to 125 C | at most 60 | 23.211 | ppm/C | ff_hot | 22.386 | 23.211 | met on the schematic |
+| box temperature coefficient, -40 to 125 C (stretch) | at most 30 | 23.211 | ppm/C | ff_hot | 22.386 | 23.211 | met on the schematic (stretch) |
+| supply rejection at 10 kHz | at least 40 | 46.815 | dB | ff_hot | 46.815 | 50.43 | met on the schematic |
+| loop phase margin with the 6 pF load, Middlebrook injection at the amplifier output | at least 50 | 71.061 | deg | ff_hot | 71.061 | 86.042 | met on the schematic |
+| time from the end of a 10 us supply ramp until VREF stays within 1% of final | at most 50 | 39.12 | us | ss_cold temp=-40 | 14.746 | 39.12 | met on the schematic |
+| time from the enable edge, after a short disable with the supply up, until VREF stays within 1% of final | at most 50 | 40.171 | us | ss_cold | 18.447 | 40.171 | met on the schematic |
+| output noise, 10 Hz to 100 kHz, estimated from .noise (stretch) | at most 200 | 472.18 | uVrms | ff_hot | 408.04 | 472.18 | missed on the schematic (stretch) |
+| largest difference between model and transistor VREF from -40 to 125 C | at most 3 | 0.002916 | mV | ss_cold | 0.002616 | 0.002916 | met on the schematic |
 | model samples within 2% of nominal from -40 to 125 C at 1.6 V | at least 90 | 99.92 | % | ff_hot vdd=1.6 sample 2 | 99.92 | 100 | met on the schematic |
-| amplifier input offset (va - vb in closed loop), one sigma over mismatch, 27 C and 1.8 V | at most 0.36 | 0.36491 | mV | tt, sigma of 30 samples | 0.36491 | 0.36491 | missed on the schematic (stretch) |
-| VREF read by the operating bench 490 us after the supply ramp, against the DC operating point at the same supply and temperature | at least -0.01, at most 0.01 | 0.00012783 | % | tt | -6.814e-05 | 0.00012783 | met on the schematic |
-| start-up settling after a 10 us supply ramp, over mismatch, at ss and -40 C | at most 50 | 39.681 | us | ss_cold sample 1 | 30.435 | 39.681 | met on the schematic |
-| settling after a 10 us disable, over mismatch, at ss and -40 C | at most 50 | 40.901 | us | ss_cold sample 1 | 31.925 | 40.901 | met on the schematic |
-| VREF just before EN rises, after 10 us of disable | at most 0.02 | 0.00048397 | V | ss_cold | 0.000221 | 0.00048397 | met on the schematic |
-| VDD minus g just before EN rises, after 10 us of disable | at most 0.02 | 2e-05 | V | ss_cold | 7e-06 | 2e-05 | met on the schematic |
-| supply current while disabled, below the smallest branch that can stay on | at most 0.1 | 0.037295 | uA | ff_hot | 0.00039328 | 0.037295 | met on the schematic |
-| supply rejection at 10 kHz at ss, 1.6 V and 125 C, where the loop is slowest | at least 40 | 44.017 | dB | ss_cold temp=125 | 44.017 | 44.017 | met on the schematic |
-| supply rejection at 1 kHz | at least 60 | 65.731 | dB | ss_cold | 65.731 | 68.968 | met on the schematic |
-| change of settled VREF from 1.6 to 2.0 V, relative to VREF at 1.6 V, at -40, 27 and 125 C | at most 0.01 | 0.0027721 | % | ff_hot temp=125 | 0.00017726 | 0.0027721 | met on the schematic |
-| how far the tail bias loop's gain stays under one at every frequency, main loop closed | at least 6 | 24.355 | dB | ff_hot | 24.355 | 28.475 | met on the schematic |
-| loop phase margin with the filter at 3 pF and at 24 pF in place of the specified 6 pF | at least 45 | 54.017 | deg | ff_hot filter_pf=24 | 54.017 | 92.068 | met on the schematic |
-| how far the main loop's gain stays under one wherever its phase is past -180 degrees | at least 6 | 16.347 | dB | ff_hot | 16.347 | 18.276 | met on the schematic |
-| phase margin of the local loop through the Miller capacitor, main loop closed | at least 45 | 60.457 | deg | ss_cold | 60.457 | 68.712 | met on the schematic |
+| \|VREF - target\| at 27 C and 1.8 V at the code that the trim search finds, mean plus three sigma over mismatch, % of nominal | at most 0.1 | 0.042351 | % | ff_hot temp=27 vdd=1.8, 3sigma of 30 samples | -0.015331 | 0.042351 | met on the schematic |
+| largest deviation of VREF from nominal from -40 to 125 C at 1.8 V at the trimmed code, mean plus three sigma over mismatch | at most 0.75 | 0.54994 | % | ff_hot temp=27 vdd=1.8, 3sigma of 30 samples | 0.036356 | 0.54994 | met on the schematic |
+| largest deviation of VREF from nominal from -40 to 125 C at 1.8 V at the trimmed code, mean plus three sigma over mismatch (stretch) | at most 0.5 | 0.54994 | % | ff_hot temp=27 vdd=1.8, 3sigma of 30 samples | 0.036356 | 0.54994 | missed on the schematic (stretch) |
+| model parts within 0.75% of nominal from -40 to 125 C after a trim at 27 C by the test procedure, trim and box at 1.8 V, 5000 parts a sample | at least 99 | 99.96 | % | ff_hot vdd=1.8 sample 2 | 99.96 | 100 | met on the schematic |
+| amplifier input offset (sa - sb, the pair's gates, in closed loop), one sigma over mismatch, 27 C and 1.8 V | at most 0.36 | 0.37466 | mV | tt, sigma of 30 samples | 0.37466 | 0.37466 | missed on the schematic (stretch) |
+| VREF read by the operating bench 490 us after the supply ramp, against the DC operating point at the same supply and temperature | at least -0.01, at most 0.01 | -0.00039359 | % | ss_cold | -0.00039359 | -0.00012723 | met on the schematic |
+| start-up settling after a 10 us supply ramp, over mismatch, at ss and -40 C | at most 50 | 42.988 | us | ss_cold sample 2 | 34.542 | 42.988 | met on the schematic |
+| settling after a 10 us disable, over mismatch, at ss and -40 C | at most 50 | 43.956 | us | ss_cold sample 2 | 35.536 | 43.956 | met on the schematic |
+| VREF just before EN rises, after 10 us of disable | at most 0.02 | 0.00060692 | V | ss_cold | 0.00026419 | 0.00060692 | met on the schematic |
+| VDD minus g just before EN rises, after 10 us of disable | at most 0.02 | 2.1e-05 | V | ss_cold | 8e-06 | 2.1e-05 | met on the schematic |
+| supply current while disabled, below the smallest branch that can stay on | at most 0.1 | 0.038088 | uA | ff_hot | 0.0014169 | 0.038088 | met on the schematic |
+| supply rejection at 10 kHz at ss, 1.6 V and 125 C, where the loop is slowest | at least 40 | 47.576 | dB | ss_cold temp=125 | 47.576 | 47.577 | met on the schematic |
+| supply rejection at 1 kHz | at least 60 | 66.186 | dB | ff_hot | 66.186 | 67.902 | met on the schematic |
+| change of settled VREF from 1.6 to 2.0 V, relative to VREF at 1.6 V, at -40, 27 and 125 C | at most 0.01 | 0.0026696 | % | ff_hot temp=125 | 9.539e-06 | 0.0026696 | met on the schematic |
+| how far the tail bias loop's gain stays under one at every frequency, main loop closed | at least 6 | 24.194 | dB | ff_hot | 24.194 | 28.696 | met on the schematic |
+| loop phase margin with the filter at 3 pF and at 24 pF in place of the specified 6 pF | at least 45 | 52 | deg | ff_hot filter_pf=24 | 52 | 88.54 | met on the schematic |
+| how far the main loop's gain stays under one wherever its phase is past -180 degrees | at least 6 | 15.575 | dB | ff_hot | 15.575 | 17.895 | met on the schematic |
+| phase margin of the local loop through the Miller capacitor, main loop closed | at least 45 | 61.456 | deg | ss_cold | 61.456 | 68.918 | met on the schematic |
 | peak of VREF above its final value after a 10 us supply ramp | at most 2 | 0 | % | tt temp=-40 | 0 | 0 | met on the schematic |
 | peak of VREF above its final value after the enable edge, supply up | at most 2 | 0 | % | tt | 0 | 0 | met on the schematic |
-| peak of VREF above its final value during and after a 1 ms supply ramp | at most 2 | 0.68347 | % | ss_cold | 0.024884 | 0.68347 | met on the schematic |
-| time to settle within 1% of nominal from g, the load's diode and the tail at ground | at most 100 | 67.411 | us | ss_cold | 9.7973 | 67.411 | met on the schematic |
-| largest swing of VREF from its settled value after a 50 nA load step into or out of VREF, 10 ns edges | at most 3 | 1.7201 | mV | ff_hot | 1.6265 | 1.7201 | met on the schematic |
-| largest error of VREF from its settled value 20 us after a 50 nA load step into or out of VREF | at most 0.05 | 0.040244 | % | tt | 0.026526 | 0.040244 | met on the schematic |
+| peak of VREF above its final value during and after a 1 ms supply ramp | at most 2 | 13.727 | % | ss_cold | 0.21526 | 13.727 | missed on the schematic |
+| time to settle within 1% of nominal from g, the load's diode and the tail at ground | at most 100 | 62.175 | us | ss_cold | 10.905 | 62.175 | met on the schematic |
+| largest swing of VREF from its settled value after a 50 nA load step into or out of VREF, 10 ns edges | at most 3 | 1.7461 | mV | ff_hot | 1.6544 | 1.7461 | met on the schematic |
+| largest error of VREF from its settled value 20 us after a 50 nA load step into or out of VREF | at most 0.05 | 0.041678 | % | ss_cold | 0.027542 | 0.041678 | met on the schematic |
+| VREF at code 0 less VREF at code 64, against nominal, at 27 C and 1.8 V | at most -3 | -3.8132 | % | ss_cold temp=27 vdd=1.8 | -3.8321 | -3.8132 | met on the schematic |
+| VREF at code 127 less VREF at code 64, against nominal, at 27 C and 1.8 V | at least 3 | 4.32 | % | ss_cold temp=27 vdd=1.8 | 4.32 | 4.3385 | met on the schematic |
+| largest of the 127 steps between adjacent codes, against nominal, at 27 C and 1.8 V | at most 0.1 | 0.074632 | % | ss_cold temp=27 vdd=1.8 | 0.07408 | 0.074632 | met on the schematic |
+| smallest of the 127 steps between adjacent codes, above zero | at least 0 | 507.5 | uV | ss_cold temp=-40 | 507.5 | 891.11 | met on the schematic |
+| VREF moved by the DAC's junction leakage, in steps at that code, at codes 0, 64 and 127 | at most 0.25 | 0.108 | steps | ff_hot code=64 | 0.076619 | 0.108 | met on the schematic |
+| start-up settling after a 10 us supply ramp at trim codes 0 and 127 | at most 50 | 39.534 | us | ss_cold code=0 temp=-40 | 13.603 | 39.534 | met on the schematic |
+| peak of VREF above its final value after a 10 us supply ramp at trim codes 0 and 127 | at most 2 | 8.4993e-05 | % | ss_cold code=0 temp=125 | 0 | 8.4993e-05 | met on the schematic |
+| loop phase margin with the 6 pF load at trim codes 0 and 127 | at least 50 | 68.154 | deg | ff_hot code=0 | 68.154 | 88.35 | met on the schematic |
+| loop phase margin with the filter at 24 pF at trim codes 0 and 127 | at least 45 | 48.834 | deg | ff_hot code=0 filter_pf=24 | 48.834 | 74.862 | met on the schematic |
+| supply rejection at 10 kHz at trim codes 0 and 127 | at least 40 | 46.801 | dB | ff_hot code=127 | 46.801 | 50.919 | met on the schematic |
+| supply current at the reset code 64, 27 C and 1.8 V, against 5.1287 uA for the block before the trim DAC | at least 4.6287, at most 5.6287 | 5.0765 | uA | tt | 5.0765 | 5.0765 | met on the schematic |
 <!-- end of results: rein_centroid -->
 
 signoff/crossing_rows.toml keeps as rows the cases that `make crossings` found and that were mended (see "Crossings" below). Its load-step row at fs_cold is missed and stands in signoff/pending.
 
 <!-- results: crossing_rows -->
-Written by doc/results.py from `signoff run signoff/crossing_rows.toml` on commit 1e76ad2: SIGNOFF OPEN.
+Written by doc/results.py from `signoff run signoff/crossing_rows.toml` on commit fec547f: SIGNOFF OPEN.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| time from the end of a 10 us supply ramp until VREF stays within 1% of final, sf, 1.6 V, -40 C | at most 50 | 38.16 | us | sf_cold | 38.16 | 38.16 | met on the schematic |
-| time from the enable edge after a short disable until VREF stays within 1% of final, sf, 1.6 V, -40 C | at most 50 | 39.395 | us | sf_cold | 39.395 | 39.395 | met on the schematic |
-| time to settle within 1% of nominal from g, the load's diode and the tail at ground, sf, 1.6 V, -40 C | at most 100 | 94.538 | us | sf_cold | 94.538 | 94.538 | met on the schematic |
-| largest error of VREF from its settled value 20 us after a 50 nA load step into or out of VREF, fs, 1.6 V, -40 C | at most 0.05 | 0.051486 | % | fs_cold | 0.051486 | 0.051486 | missed on the schematic |
+| time from the end of a 10 us supply ramp until VREF stays within 1% of final, sf, 1.6 V, -40 C | at most 50 | 40.765 | us | sf_cold | 40.765 | 40.765 | met on the schematic |
+| time from the enable edge after a short disable until VREF stays within 1% of final, sf, 1.6 V, -40 C | at most 50 | 41.552 | us | sf_cold | 41.552 | 41.552 | met on the schematic |
+| time to settle within 1% of nominal from g, the load's diode and the tail at ground, sf, 1.6 V, -40 C | at most 100 | 93.455 | us | sf_cold | 93.455 | 93.455 | met on the schematic |
+| largest error of VREF from its settled value 20 us after a 50 nA load step into or out of VREF, fs, 1.6 V, -40 C | at most 0.05 | 0.053757 | % | fs_cold | 0.053757 | 0.053757 | missed on the schematic |
 <!-- end of results: crossing_rows -->
 
 The planted faults of the same run are each caught: a dead output device by psrr, the start-up sink on the wrong enable by startup, and the input pair drawn at a tenth of its area by the model's yield, which falls to 77.9 to 85.1% over the six runs, every one under 90%.
@@ -121,7 +136,7 @@ The planted faults of the same run are each caught: a dead output device by psrr
 Each drawn block also signs off on its own (`signoff run signoff/CELL.toml`): zero DRC errors in Magic and KLayout, an LVS match, and one row read from its extracted netlist. Three points of the drawing fall short of the plan and are stated here. The e1 lead of the PNP array leaves the centre between the e8 units, over their vss collector and base rings but over no e8 emitter. The resistor array's straps share one width and layer but not one length, because the ABBA order fixes which units each string joins. Of its 44 straps, 22 span one unit pitch (1.17 um) and 21 span three, and R2a's strap over R1 (ra11) spans five. R2b's bottom (b_top) and R1's top (b_bot) each leave the array on their own stub, because the trim's coarse string goes between them; until then the top level joins them as vb. In the input quad, dp and dn run alike except where the two diagonals cross, where dp rises on metal2 and dn passes over it on metal4.
 
 <!-- results: pnp_array -->
-Written by doc/results.py from `signoff run signoff/pnp_array.toml` on commit 1e76ad2: SIGNOFF PASS.
+Written by doc/results.py from `signoff run signoff/pnp_array.toml` on commit fec547f: SIGNOFF PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -129,7 +144,7 @@ Written by doc/results.py from `signoff run signoff/pnp_array.toml` on commit 1e
 <!-- end of results: pnp_array -->
 
 <!-- results: res_array -->
-Written by doc/results.py from `signoff run signoff/res_array.toml` on commit 1e76ad2: SIGNOFF PASS.
+Written by doc/results.py from `signoff run signoff/res_array.toml` on commit fec547f: SIGNOFF PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -137,7 +152,7 @@ Written by doc/results.py from `signoff run signoff/res_array.toml` on commit 1e
 <!-- end of results: res_array -->
 
 <!-- results: input_quad -->
-Written by doc/results.py from `signoff run signoff/input_quad.toml` on commit 1e76ad2: SIGNOFF PASS.
+Written by doc/results.py from `signoff run signoff/input_quad.toml` on commit fec547f: SIGNOFF PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

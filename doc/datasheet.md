@@ -199,7 +199,7 @@ The model's box, taken the same way as the transistors' (each part's largest dev
 
 ![VREF over temperature](vref_temp.png)
 
-VREF over temperature at the three corners, with the extracted core (solid, the tempco bench run inside the model bench) and the model (dashed), from the model bench of `make plots`. The two curves lie within 0.021 mV of each other.
+VREF over temperature at the three corners, with the extracted core (solid, the tempco bench run inside the model bench) and the model (dashed), from the model bench of `make plots`. The two curves lie within 0.003 mV of each other.
 
 ![Model yield](yield.png)
 
@@ -219,7 +219,7 @@ Loop gain and phase by Middlebrook injection at the amplifier output with the fi
 
 ![Output noise](noise.png)
 
-Output noise density at VREF, an estimate from .noise with the extracted core (solid) beside the model's estimate from its block benches' densities (dashed), from the noise and model benches of `make plots`. The model leaves out the loop's roll-off, so it reads high above 10 kHz; its 10 Hz to 100 kHz totals are 492, 481 and 511 uVrms at tt, ss_cold and ff_hot.
+Output noise density at VREF, an estimate from .noise with the extracted core (solid) beside the model's estimate from its block benches' densities (dashed), from the noise and model benches of `make plots`. The model leaves out the loop's roll-off, so it reads high above 10 kHz; its 10 Hz to 100 kHz totals are 495, 483 and 516 uVrms at tt, ss_cold and ff_hot.
 
 ## The drawn core
 
