@@ -8,7 +8,7 @@ Figures come from three sources, and each table and curve says which:
 - **Model.** The Python behavioural model of VREF(T), built from block benches at the same corner, gives the yield, the one-sigma spread over many parts and the box left after a trim.
 - **Estimate from .noise.** ngspice's small-signal noise analysis, on the same netlists.
 
-Every figure in the characteristics and trim tables comes from `signoff run signoff/rein_centroid.toml --only spec` on commit fec547f, with the trim DAC in place at code 64, and every curve from `make plots` on that commit, unless a table or curve names another run.
+Every figure in the characteristics and trim tables comes from `signoff run signoff/rein_centroid.toml --only spec` on commit fec547f, with the trim DAC in place at code 64, and every curve from `make plots` on 2c4c47e, whose netlists, benches and model are those of fec547f, unless a table or curve names another run.
 
 ## Pins
 
