@@ -276,4 +276,4 @@ A few block ports and devices differ from the plan, each for a reason found on t
 
 ## Open items
 
-signoff/pending lists what is not met, each with its best figure and reason: the noise stretch row and the project's offset stretch row (both printed as missed and gating nothing), the load step's settling at fs, 1.6 V, -40 C (0.0515% against 0.05%), the 1 ms ramp's overshoot at ss_cold since the trim DAC went in (13.7% against 2%), the trim mode's stretch box (0.5%), and the trim register, which comes after the DAC.
+signoff/pending lists what is not met, each with its best figure and reason: the noise stretch row and the project's offset stretch row (both printed as missed and gating nothing), the load step's settling at fs, 1.6 V, -40 C (0.0515% against 0.05%), the 1 ms ramp's overshoot at ss_cold since the trim DAC went in (13.7% against 2%), the DAC's simulation time (2.2 times the circuit's without it, against twice), the trim mode's stretch box (0.5%), and the trim register, which comes after the DAC.
