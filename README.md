@@ -28,7 +28,7 @@ These three blocks, which set the accuracy, are drawn in Magic and every bench s
 | vdd | supply | 1.6 to 2.0 V |
 | vss | ground | substrate and PNP collectors |
 | en | input | VDD-level CMOS; high enables, low turns every branch off and discharges VREF |
-| vref | output | about 1.24 V into a MOS gate and a 6 pF cap_mim_m3_1 filter (3 to 24 pF allowed); no DC load |
+| vref | output | about 1.24 V into a MOS gate and a 6 pF cap_mim_m3_1 filter (the loop is stable from 3 to 24 pF; the start-up figures hold at 6 pF, and with 3 pF VREF overshoots far above its final value at start-up when cold, while with 24 pF start-up at ss and -40 C takes longer than 50 us); no DC load |
 | iptat | output | 2.5 uA at 27 C, sourced from VDD |
 | t0 to t6 | input | trim code, straight binary with t6 the MSB, VDD-level CMOS; 64 (t6 high) is the untrimmed reference |
 
@@ -36,9 +36,9 @@ These three blocks, which set the accuracy, are drawn in Magic and every bench s
 
 The amplifier forces the two PNP branches' taps to the same voltage (at code 64 each sits eight coarse trim units above its branch's bottom), so R1 carries VT ln 8 / R1 and VREF is Vbe1 + 11 VT ln 8. Its second stage is M_out, a PMOS from VDD whose only load is the core. Copies of M_out's unit give IPTAT and, through an NMOS diode and a 4 MOhm, 10 pF low-pass, the first stage's tail, so the tail is PTAT and the pair's gm and the loop's crossover hold over temperature. A tail copied from g pulls g further the same way, and with plain mirrors that loop's DC gain came out near one, so the six units that copy g for the tail share a 166 kOhm source resistor. That takes the DC gain to 0.54 to 0.79, and the low-pass keeps the rest of the loop out of the main loop's band with up to four times the specified filter. The cascode gates take their bias from vtap, a tap on R2a, through a 2 MOhm, 0.47 pF low-pass, because vtap carries 0.43 of any swing on VREF back into the output in phase.
 
-At power-up a sense inverter watches VREF. Below about 0.9 V it raises kick2 and lowers kickb: a long NMOS stack then pulls current from a replica of M_out that a switch ties to g, so M_out starts with a bounded current and VREF rises from below. The first stage runs through the kick, but a switch cuts its load's output side (XMP1) off g, so it can't fight the kick, and one tail unit holds the load's diode near its operating point. When the kick lets go the stage is balanced and takes over without pulling g down, and VREF comes up without overshoot. The switch onto the replica is a stack of two long lvt PMOS with an NMOS beside it, because at sf and -40 C, where the lvt PMOS threshold is highest, the PMOS stack alone barely conducted. A PMOS that conducts only while g sits a threshold below nbias lets nbias follow the bias diode out of a latched start, and the switch that cuts XMP1 off g sits in its own well, so that its drop does not follow the supply. While kick2 is high it also shorts the tail's low-pass, and kickb adds two plain M_out units to the tail's bias copy, so the tail comes up with the core. While EN is low, g and the load's diode node are held at VDD and VREF is discharged.
+At power-up a sense inverter watches VREF. Below about 0.9 V it raises kick2 and lowers kickb: a long NMOS stack then pulls current from a replica of M_out that a switch ties to g, so M_out starts with a bounded current and VREF rises from below. The first stage runs through the kick, but a switch cuts its load's output side (XMP1) off g, so it can't fight the kick, and one tail unit holds the load's diode near its operating point. When the kick lets go the stage is balanced and takes over without pulling g down, and without mismatch VREF comes up without overshoot. The switch onto the replica is a stack of two long lvt PMOS with an NMOS beside it, because at sf and -40 C, where the lvt PMOS threshold is highest, the PMOS stack alone barely conducted. A PMOS that conducts only while g sits a threshold below nbias lets nbias follow the bias diode out of a latched start, and the switch that cuts XMP1 off g sits in its own well, so that its drop does not follow the supply. While kick2 is high it also shorts the tail's low-pass, and kickb adds two plain M_out units to the tail's bias copy, so the tail comes up with the core. While EN is low, g and the load's diode node are held at VDD and VREF is discharged.
 
-The trim shifts the points where the pair's gates meet their branches, which the loop sees as an input offset. Two short strings of res_high_po units carry the branch currents. On the A side a string runs from va (R2a's bottom) to the 1x emitter: eight coarse units of padding, eight fine units of about 256 Ohm, and seven coarse units above them. A three-level tree on t0 to t2 takes one of the fine units' bottom ends to sa, and a higher code takes a tap further from the emitter, which raises VREF by one step, about 0.8 mV at 27 C. On the B side sixteen coarse units of about 2 kOhm (eight fine units each) run from vb (R2b's bottom) to vr1 (R1's top), and a four-level tree on t3 to t6 takes one of their joints to sb, moving towards R1 as the code rises, eight steps at a time. Code 64 puts both gates eight coarse units above the bottom of their strings, so both legs gain the same resistance, and one coarse and four fine units in the R1 leg keep the ratio at 11. The switches carry no DC current. They are lvt NMOS, W/L 2/0.15, sized so that the trees add under 5% to the output noise. Every switch junction leaks at ff and 125 C, and current drawn from the B side moves VREF about 2.5 times as far as current from the A side, so a dummy of 62 switch-sized devices on va balances them. The switches need their gates a threshold above the taps, so during a 1 ms supply ramp at ss and -40 C they conduct only from VDD near 1.45 V, the pair's gates lag their taps and VREF overshoots by 13.7% at code 64 (up to 16.7% at code 0); this row stands in signoff/pending. A tester trims at 27 C and 1.8 V (benches/trim_procedure.sp): it reads VREF at code 64 and at 60 and 68 for the step, sets the code that the step predicts, and moves one code at a time while the error falls.
+The trim shifts the points where the pair's gates meet their branches, which the loop sees as an input offset. Two short strings of res_high_po units carry the branch currents. On the A side a string runs from va (R2a's bottom) to the 1x emitter: eight coarse units of padding, eight fine units of about 256 Ohm, and seven coarse units above them. A three-level tree on t0 to t2 takes one of the fine units' bottom ends to sa, and a higher code takes a tap further from the emitter, which raises VREF by one step, about 0.8 mV at 27 C. On the B side sixteen coarse units of about 2 kOhm (eight fine units each) run from vb (R2b's bottom) to vr1 (R1's top), and a four-level tree on t3 to t6 takes one of their joints to sb, moving towards R1 as the code rises, eight steps at a time. Code 64 puts both gates eight coarse units above the bottom of their strings, so both legs gain the same resistance, and one coarse and four fine units in the R1 leg keep the ratio at 11. The switches carry no DC current. They are lvt NMOS, W/L 2/0.15, sized so that the trees add under 5% to the output noise. Every switch junction leaks at ff and 125 C, and current drawn from the B side moves VREF about 2.5 times as far as current from the A side, so a dummy of 62 switch-sized devices on va balances them. The switches need their gates a threshold above the taps, so during a 1 ms supply ramp at -40 C at every process they conduct only late in the ramp (at ss from VDD near 1.45 V), the pair's gates lag their taps and VREF overshoots, by 13.7% at ss_cold and code 64 (up to 16.7% at code 0); this row stands in signoff/pending. A tester trims at 27 C and 1.8 V (benches/trim_procedure.sp): it reads VREF at code 64 and at 60 and 68 for the step, sets the code that the step predicts, and moves one code at a time while the error falls.
 
 ## The behavioural model
 
@@ -196,7 +196,7 @@ Before the PNP arrays' draws were taken from their covariance over temperature, 
 
 `make crossings` runs the operating, line, psrr, loop, tail_loop, miller_loop, startup, enable, ramp, step and latch benches at crossings that the corners don't cover, with the core extracted: the passive corners against the transistor corners, the skew processes when cold, and each extreme process at the other end of the supply range. It was run in full on commit f4195ac, the circuit before the trim DAC, and has not been run again with the DAC. Every row held at every crossing except the load step's settling at fs_cold and the rows that the specification sets at the typical corner alone (nominal and iptat_typical), which were never meant to hold there. The worst figures, over -40 and 125 C where a bench runs at both, were:
 
-| Crossing | PSRR 10 kHz | PSRR 1 kHz | Line | Phase margin, 6 / 3 and 24 pF | Start-up | Re-enable | Latch release | Step error after 20 us | 1 ms ramp peak |
+| Crossing | PSRR 10 kHz | PSRR 1 kHz | Line | Phase margin, 6 / 3 and 24 pF | Start-up | Re-enable | Latch release | Step error after 20 us | 1 ms ramp peak (before the DAC; with it the row misses at every cold crossing) |
 |---|---|---|---|---|---|---|---|---|---|
 | ss, 1.6 V, -40 C, low R and C | 48.9 dB | 67.9 dB | 0.0024% | 75.7 / 55.7 deg | 26.4 us | 27.9 us | 59.7 us | 0.031% | 0.16% |
 | ff, 2.0 V, 125 C, high R and C | 45.6 dB | 65.9 dB | 0.0028% | 89.1 / 72.6 deg | 32.8 us | 24.9 us | 41.4 us | 0.038% | 0.38% |
@@ -276,4 +276,4 @@ A few block ports and devices differ from the plan, each for a reason found on t
 
 ## Open items
 
-signoff/pending lists what is not met, each with its best figure and reason: the noise stretch row and the project's offset stretch row (both printed as missed and gating nothing), the load step's settling at fs, 1.6 V, -40 C (0.0515% against 0.05%), the 1 ms ramp's overshoot at ss_cold since the trim DAC went in (13.7% against 2%), the DAC's simulation time (2.2 times the circuit's without it, against twice), the trim mode's stretch box (0.5%), and the trim register, which comes after the DAC.
+signoff/pending lists what is not met, each with its best figure and reason: the noise stretch row and the project's offset stretch row (both printed as missed and gating nothing), the load step's settling at fs, 1.6 V, -40 C (0.0515% against 0.05%), the 1 ms ramp's overshoot at -40 C at every process since the trim DAC went in (13.7% against 2% at ss_cold, the row's corner), the DAC's simulation time (2.2 times the circuit's without it, against twice), the trim mode's stretch box (0.5%), and the trim register, which comes after the DAC.

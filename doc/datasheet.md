@@ -17,7 +17,7 @@ Every figure in the characteristics and trim tables comes from `signoff run sign
 | vdd | supply | 1.6 to 2.0 V |
 | vss | ground | substrate and PNP collectors |
 | en | input | VDD-level CMOS; high enables, low turns every branch off and discharges VREF |
-| vref | output | about 1.24 V, into a MOS gate and a 6 pF cap_mim_m3_1 filter (3 to 24 pF allowed); no DC load; a larger external filter needs 20 kOhm or more in series |
+| vref | output | about 1.24 V, into a MOS gate and a 6 pF cap_mim_m3_1 filter (the loop is stable from 3 to 24 pF; the start-up figures hold at 6 pF, and with 3 pF VREF overshoots far above its final value at start-up when cold, while with 24 pF start-up at ss and -40 C takes longer than 50 us); no DC load; a larger external filter needs 20 kOhm or more in series |
 | iptat | output | 2.5 uA at 27 C, PTAT, sourced from VDD into the next stage's NMOS diode |
 | t0 to t6 | input | trim code, straight binary with t6 the MSB, VDD-level CMOS, static; 64 (only t6 high) gives the untrimmed reference |
 
@@ -29,7 +29,7 @@ An amplifier offset Vos moves VREF by about 13 Vos, not by 1 + R2/R1 = 12, becau
 
 The amplifier has NMOS cascodes whose gates are biased from a tap on R2a through a 2 MOhm, 0.47 pF low-pass, and an lvt PMOS mirror load. Its second stage is M_out, a PMOS from VDD whose only load is the core. Miller compensation (2.9 pF) runs from VREF into the source of the output-side cascode, so g follows the load and VDD, not VREF. Small feed-forward capacitors across R2a and R2b add phase lead. Ten copies of M_out's unit give IPTAT, and six more, over a shared 166 kOhm source resistor, feed an NMOS diode whose voltage reaches the first stage's tail through a 4 kHz low-pass, so the tail is PTAT and the loop's crossover holds over temperature. The resistor and the low-pass keep the positive loop through the tail (more tail current pulls g down, which raises the tail) well under one, so the main loop keeps its phase margin from half to four times the specified filter.
 
-At power-up a sense inverter watches VREF. Below about 0.9 V it ties g to a replica of M_out that a long NMOS stack pulls current from, so M_out starts with a bounded current and VREF rises from below. During that kick the first stage runs with its load's output side cut off g and its load's diode held near its operating point, and the tail's bias low-pass is shorted, so the amplifier is balanced and takes over as the kick lets go. VREF then settles from below, within 0.5% of its final value at every corner. While EN is low, g and the load's diode node are held at VDD and VREF is discharged.
+At power-up a sense inverter watches VREF. Below about 0.9 V it ties g to a replica of M_out that a long NMOS stack pulls current from, so M_out starts with a bounded current and VREF rises from below. During that kick the first stage runs with its load's output side cut off g and its load's diode held near its operating point, and the tail's bias low-pass is shorted, so the amplifier is balanced and takes over as the kick lets go. Without mismatch, VREF then settles from below, within 0.5% of its final value at every corner. While EN is low, g and the load's diode node are held at VDD and VREF is discharged.
 
 The trim moves the points where the pair's gates meet their branches. On the A side a string of res_high_po units runs from va to the 1x emitter, and a three-level tree of lvt NMOS switches on t0 to t2 takes one of eight fine taps (about 256 Ohm apart) to the pair's gate. On the B side sixteen coarse units of about 2 kOhm run from R2b's bottom to R1's top, and a four-level tree on t3 to t6 takes one of their joints to the other gate. Raising the code moves the A tap away from the 1x emitter and the B tap towards R1, and either raises VREF, by one step for the fine bits and eight for the coarse ones. At code 64 both gates sit eight coarse units above the bottom of their strings, and one coarse and four fine units in the R1 leg keep the ratio at 11. The switches carry no DC current. A dummy of 62 switch-sized junctions on va balances the trees' junction leakage at high temperature.
 
@@ -71,7 +71,7 @@ Extracted core. tt is 1.8 V and 27 C, ss_cold is ss at 1.6 V and -40 C with high
 | Re-enable over 10 mismatch seeds | 35.5 to 44.0 us | ss_cold |
 | Supply current disabled | 38 nA worst | ff_hot |
 
-A peak of 0% means that VREF never rose above its settled value. The 1 ms ramp's peak at ss_cold is a miss since the trim DAC went in: its lvt switches conduct only from VDD near 1.45 V at ss and -40 C, so while VDD rises the pair's gates lag their taps and VREF follows the supply up (0.68% before the DAC). It stands in the project's open items. The noise is more than twice the 200 uVrms goal. The 1x PNP's flicker noise and R1's thermal noise dominate at this current density, and they reach the output multiplied by 11 to 13.
+A peak of 0% means that VREF never rose above its settled value. The 1 ms ramp's peak is a miss at -40 C at every process since the trim DAC went in; the table gives ss_cold, the row's corner. The DAC's lvt switches conduct only late in the ramp when cold (at ss from VDD near 1.45 V), so while VDD rises the pair's gates lag their taps and VREF follows the supply up (0.68% at ss_cold before the DAC). It stands in the project's open items. The noise is more than twice the 200 uVrms goal. The 1x PNP's flicker noise and R1's thermal noise dominate at this current density, and they reach the output multiplied by 11 to 13.
 
 ### Accuracy and yield, model
 
@@ -94,7 +94,7 @@ The range in each cell spans the two seeds. The one-sigma spread of VREF at 27 C
 
 ### Load on VREF
 
-VREF must drive only a MOS gate and a capacitor of 3 to 24 pF. M_out is the core's only source and its current is the PTAT current, so VREF can't sink current and any DC load moves IPTAT and the first stage's tail with it. A load that sinks current from VREF adds to M_out's current and to IPTAT. A load that feeds VREF turns M_out off, and with it IPTAT, the tail and the amplifier. The start-up senses VREF only, so it does not kick while the load holds VREF near its value. The forced-current and resistive-load runs of `make force` (commit 1e76ad2, extracted core) show both:
+VREF must drive only a MOS gate and a capacitor in the range that the pin table gives. M_out is the core's only source and its current is the PTAT current, so VREF can't sink current and any DC load moves IPTAT and the first stage's tail with it. A load that sinks current from VREF adds to M_out's current and to IPTAT. A load that feeds VREF turns M_out off, and with it IPTAT, the tail and the amplifier. The start-up senses VREF only, so it does not kick while the load holds VREF near its value. The forced-current and resistive-load runs of `make force` (commit 1e76ad2, extracted core) show both:
 
 | Run | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -207,7 +207,7 @@ The model's 5000 parts at 1.6 V on the corner and seed with the lowest yield (ff
 
 ![Start-up](startup.png)
 
-VREF after a 10 us supply ramp at each corner, at -40 and 125 C, extracted core, from the startup bench of `make plots`. VREF comes up from below and never rises above its settled value. The kick lifts VREF to its trip, 0.6 to 1.0 V, and lets go before the input pair is fully biased, so VREF pauses or dips for a few microseconds before the amplifier takes it the rest of the way. The bench runs to 500 us; the plot shows the first 80 us.
+VREF after a 10 us supply ramp at each corner, at -40 and 125 C, extracted core, from the startup bench of `make plots`. Without mismatch, VREF comes up from below and never rises above its settled value. Over mismatch at -40 C a part can rise well above its settled value during start-up or re-enable before it settles. The kick lifts VREF to its trip, 0.6 to 1.0 V, and lets go before the input pair is fully biased, so VREF pauses or dips for a few microseconds before the amplifier takes it the rest of the way. The bench runs to 500 us; the plot shows the first 80 us.
 
 ![PSRR](psrr.png)
 
