@@ -38,7 +38,7 @@ The amplifier forces the two PNP branches' taps to the same voltage (at code 64 
 
 At power-up a sense inverter watches VREF. Below about 0.9 V it raises kick2 and lowers kickb: a long NMOS stack then pulls current from a replica of M_out that a switch ties to g, so M_out starts with a bounded current and VREF rises from below. The first stage runs through the kick, but a switch cuts its load's output side (XMP1) off g, so it can't fight the kick, and one tail unit holds the load's diode near its operating point. When the kick lets go the stage is balanced and takes over without pulling g down, and without mismatch VREF comes up without overshoot. The switch onto the replica is a stack of two long lvt PMOS with an NMOS beside it, because at sf and -40 C, where the lvt PMOS threshold is highest, the PMOS stack alone barely conducted. A PMOS that conducts only while g sits a threshold below nbias lets nbias follow the bias diode out of a latched start, and the switch that cuts XMP1 off g sits in its own well, so that its drop does not follow the supply. While kick2 is high it also shorts the tail's low-pass, and kickb adds two plain M_out units to the tail's bias copy, so the tail comes up with the core. While EN is low, g and the load's diode node are held at VDD and VREF is discharged.
 
-The trim shifts the points where the pair's gates meet their branches, which the loop sees as an input offset. Two short strings of res_high_po units carry the branch currents. On the A side a string runs from va (R2a's bottom) to the 1x emitter: eight coarse units of padding, eight fine units of about 256 Ohm, and seven coarse units above them. A three-level tree on t0 to t2 takes one of the fine units' bottom ends to sa, and a higher code takes a tap further from the emitter, which raises VREF by one step, about 0.8 mV at 27 C. On the B side sixteen coarse units of about 2 kOhm (eight fine units each) run from vb (R2b's bottom) to vr1 (R1's top), and a four-level tree on t3 to t6 takes one of their joints to sb, moving towards R1 as the code rises, eight steps at a time. Code 64 puts both gates eight coarse units above the bottom of their strings, so both legs gain the same resistance, and one coarse and four fine units in the R1 leg keep the ratio at 11. The switches carry no DC current. They are lvt NMOS, W/L 2/0.15, sized so that the trees add under 5% to the output noise. Every switch junction leaks at ff and 125 C, and current drawn from the B side moves VREF about 2.5 times as far as current from the A side, so a dummy of 62 switch-sized devices on va balances them. The switches need their gates a threshold above the taps, so during a 1 ms supply ramp at -40 C at every process they conduct only late in the ramp (at ss from VDD near 1.45 V), the pair's gates lag their taps and VREF overshoots, by 13.7% at ss_cold and code 64 (up to 16.7% at code 0); this row stands in signoff/pending. A tester trims at 27 C and 1.8 V (benches/trim_procedure.sp): it reads VREF at code 64 and at 60 and 68 for the step, sets the code that the step predicts, and moves one code at a time while the error falls.
+The trim shifts the points where the pair's gates meet their branches, which the loop sees as an input offset. Two short strings of res_high_po units carry the branch currents. On the A side a string runs from va (R2a's bottom) to the 1x emitter: eight coarse units of padding, eight fine units of about 256 Ohm, and seven coarse units above them. A three-level tree on t0 to t2 takes one of the fine units' bottom ends to sa, and a higher code takes a tap further from the emitter, which raises VREF by one step, about 0.8 mV at 27 C. On the B side sixteen coarse units of about 2 kOhm (eight fine units each) run from vb (R2b's bottom) to vr1 (R1's top), and a four-level tree on t3 to t6 takes one of their joints to sb, moving towards R1 as the code rises, eight steps at a time. Code 64 puts both gates eight coarse units above the bottom of their strings, so both legs gain the same resistance, and one coarse and four fine units in the R1 leg keep the ratio at 11. The switches carry no DC current. They are lvt NMOS, W/L 2/0.15, sized so that the trees add under 5% to the output noise. Every switch junction leaks at ff and 125 C, and current drawn from the B side moves VREF about 2.5 times as far as current from the A side, so a dummy of 62 switch-sized devices on va balances them. The switches need their gates a threshold above the taps, so during a 1 ms supply ramp at -40 C at every process they conduct only late in the ramp (at ss from VDD near 1.45 V), the pair's gates lag their taps and VREF overshoots, by 13.7% at ss_cold and code 64 in the sign-off run of fec547f and up to 16.7% at code 0 in the ramp bench runs at ss_cold of doc/failures.md (core extracted, DAC a schematic, in both); this row stands in signoff/pending. A tester trims at 27 C and 1.8 V (benches/trim_procedure.sp): it reads VREF at code 64 and at 60 and 68 for the step, sets the code that the step predicts, and moves one code at a time while the error falls.
 
 ## The behavioural model
 

@@ -71,7 +71,7 @@ Extracted core. tt is 1.8 V and 27 C, ss_cold is ss at 1.6 V and -40 C with high
 | Re-enable over 10 mismatch seeds | 35.5 to 44.0 us | ss_cold |
 | Supply current disabled | 38 nA worst | ff_hot |
 
-A peak of 0% means that VREF never rose above its settled value. The 1 ms ramp's peak is a miss at -40 C at every process since the trim DAC went in; the table gives ss_cold, the row's corner. The DAC's lvt switches conduct only late in the ramp when cold (at ss from VDD near 1.45 V), so while VDD rises the pair's gates lag their taps and VREF follows the supply up (0.68% at ss_cold before the DAC). It stands in the project's open items. The noise is more than twice the 200 uVrms goal. The 1x PNP's flicker noise and R1's thermal noise dominate at this current density, and they reach the output multiplied by 11 to 13.
+A peak of 0% means that VREF never rose above its settled value. The 1 ms ramp's peak is a miss at -40 C at every process since the trim DAC went in; the table gives ss_cold, the row's corner. The DAC's lvt switches conduct only late in the ramp when cold (at ss from VDD near 1.45 V), so while VDD rises the pair's gates lag their taps and VREF follows the supply up (0.68% at ss_cold before the DAC). Both figures come from the ramp bench at ss_cold with the core extracted, the 1.45 V with the DAC as a schematic and the 0.68% before the DAC; the project's record of design failures, under the slow supply ramp with lvt switches, gives them. The miss stands in the project's open items. The noise is more than twice the 200 uVrms goal. The 1x PNP's flicker noise and R1's thermal noise dominate at this current density, and they reach the output multiplied by 11 to 13.
 
 ### Accuracy and yield, model
 
